@@ -1,0 +1,1 @@
+"""seicycle measurement code."""

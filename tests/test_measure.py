@@ -1,0 +1,156 @@
+"""Tests of the measurement code."""
+
+from pathlib import Path
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from seicycle.measure import code_from_digits, endpoint_fit_error, sine_figures
+from seicycle.post import conversions
+from seicycle.records import RecordError, read_record, write_record
+from seicycle.waveform import window_margins
+
+CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def read_codes(name):
+    return read_record(CASES / name, ["code"], integer_column="code", code_range=(0, 1023))["code"]
+
+
+# ideal quantizer
+def test_ideal_sine_sndr():
+    figures = sine_figures(read_codes("ideal_sine_10b.txt"))
+    assert figures["sndr_db"] == pytest.approx(61.96, abs=0.1)
+    assert figures["bin"] == 127
+
+
+def test_halved_amplitude_loses_six_db():
+    codes = read_codes("ideal_sine_10b.txt")
+    halved = np.floor((codes - 512) / 2) + 512
+    assert sine_figures(halved)["sndr_db"] == pytest.approx(61.96 - 6.02, abs=0.3)
+
+
+# spurs of unequal size, in both orders
+@pytest.mark.parametrize("first, second", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_sfdr_takes_the_larger_spur(first, second):
+    phase = 2 * np.pi * np.arange(1024) / 1024
+    record = np.sin(31 * phase) + first * np.sin(62 * phase) + second * np.sin(93 * phase)
+    expected = -20 * np.log10(max(first, second))
+    assert sine_figures(record)["sfdr_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_sndr_counts_every_spur():
+    phase = 2 * np.pi * np.arange(1024) / 1024
+    record = np.sin(31 * phase) + 1e-3 * np.sin(62 * phase) + 3e-3 * np.sin(93 * phase)
+    expected = -10 * np.log10(1e-6 + 9e-6)
+    assert sine_figures(record)["sndr_db"] == pytest.approx(expected, abs=0.01)
+
+
+# endpoint fit
+def test_fit_error_of_one_pulled_code():
+    record = read_record(CASES / "levels_off_by_3.txt", ["vin", "code"], integer_column="code")
+    assert endpoint_fit_error(record["code"]) == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("offsets", [(2.0, -5.0), (-5.0, 2.0), (5.0, -2.0)])
+def test_fit_error_takes_the_worst_side(offsets):
+    codes = np.linspace(0, 1000, 16)
+    codes[4] += offsets[0]
+    codes[11] += offsets[1]
+    assert endpoint_fit_error(codes) == pytest.approx(5.0)
+
+
+def test_fit_error_ignores_gain_and_offset():
+    assert endpoint_fit_error(37 + 0.9 * np.linspace(0, 1000, 16)) == pytest.approx(0.0, abs=1e-9)
+
+
+# digit correction
+@pytest.mark.parametrize("digits, code", [
+    ([0] * 10, 512),
+    ([1] * 10, 1023),
+    ([-1] * 10, 0),
+    ([1] + [-1] * 9, 512),
+    ([-1] + [1] * 9, 511),
+    ([0, 1] + [0] * 8, 640),
+])
+def test_code_from_digits(digits, code):
+    assert code_from_digits(digits) == code
+
+
+def test_code_from_digits_refuses_a_bad_digit():
+    with pytest.raises(ValueError):
+        code_from_digits([2] + [0] * 9)
+
+
+# broken records
+def test_truncated_record_names_the_file():
+    with pytest.raises(RecordError, match=r"truncated_codes\.txt: truncated, 100 of 4096 rows"):
+        read_codes("truncated_codes.txt")
+
+
+def test_garbled_record_names_the_file():
+    with pytest.raises(RecordError, match=r"garbled_codes\.txt: row 16 is garbled"):
+        read_codes("garbled_codes.txt")
+
+
+def test_missing_record_names_the_file(tmp_path):
+    with pytest.raises(RecordError, match=r"absent\.txt: cannot be read"):
+        read_codes(tmp_path / "absent.txt")
+
+
+def test_code_out_of_range_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    write_record(path, [[3, 1024, 5]], ["{:d}"])
+    with pytest.raises(RecordError, match="leaves 0 to 1023"):
+        read_record(path, ["code"], integer_column="code", code_range=(0, 1023))
+
+
+# whole-converter waveforms
+def test_conversions_recover_codes_and_margins():
+    samples, codes, margins = conversions(CASES / "levels_wave.txt", 16)
+    expected = read_record(CASES / "levels_off_by_3.txt", ["vin", "code"], integer_column="code")
+    assert list(codes) == list(expected["code"])
+    assert samples == pytest.approx(expected["vin"], abs=1e-6)
+    assert 1e9 * margins["sel"].min() == pytest.approx(4.1, abs=0.01)
+    assert 1e9 * margins["digit"].min() == pytest.approx(3.1, abs=0.01)
+
+
+def test_conversions_of_a_cut_run_fail():
+    with pytest.raises(RecordError, match=r"levels_wave_truncated\.txt: 10 codes and 12 samples, 16 expected"):
+        conversions(CASES / "levels_wave_truncated.txt", 16)
+
+
+@pytest.mark.parametrize("edge, expected", [(10.0, 2.0), (13.0, 1.0), (15.0, -1.0), (16.5, -1.5)])
+def test_window_margins_are_signed(edge, expected):
+    opens, closes = np.array([8.0, 18.0]), np.array([3.0, 14.0])
+    assert window_margins(np.array([edge]), opens, closes)[0] == pytest.approx(expected)
+
+
+# post scripts
+def run_post(bench, folder):
+    return subprocess.run([sys.executable, "-m", "seicycle.post", bench], cwd=ROOT,
+                          env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"},
+                          capture_output=True, text=True)
+
+
+def test_post_levels_prints_the_figures(tmp_path):
+    (tmp_path / "levels_wave.txt").write_text((CASES / "levels_wave.txt").read_text())
+    result = run_post("levels", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert "code_06 = 415" in lines
+    assert "fit_error_lsb = 3" in lines
+    assert "sel_margin_ns = 4.1" in lines
+    assert "digit_margin_ns = 3.1" in lines
+    assert (tmp_path / "levels.txt").exists()
+
+
+def test_post_sine_fails_on_a_cut_run(tmp_path):
+    (tmp_path / "sine_wave.txt").write_text((CASES / "levels_wave_truncated.txt").read_text())
+    result = run_post("sine", tmp_path)
+    assert result.returncode != 0
+    assert "sine_wave.txt: 10 codes and 12 samples, 32 expected" in result.stderr
+    assert "sndr_db" not in result.stdout

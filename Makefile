@@ -12,7 +12,7 @@ PYTHON  := .venv/bin/python
 COSIM   := build/rtl/seicycle_cosim.so
 RTL     := rtl/seicycle_logic.sv rtl/cosim/seicycle_cosim.v
 
-.PHONY: all venv cosim sim mc test pytest signoff clean
+.PHONY: all venv cosim sim mc test pytest signoff results datasheet clean
 
 all: venv cosim
 
@@ -50,6 +50,15 @@ signoff: venv cosim
 	done
 
 test: pytest signoff
+
+# README table and datasheet curves from the last signoff run
+RUN_DIR := build/signoff/seicycle
+RUN_NAME = signoff run at $(shell git rev-parse --short HEAD)
+results: venv
+	$(PYTHON) -m seicycle.results $(RUN_DIR) README.md
+
+datasheet: venv
+	$(PYTHON) -m seicycle.datasheet $(RUN_DIR) doc/figures "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-from seicycle.measure import code_from_digits, endpoint_fit_error, sine_figures
+from seicycle.measure import code_from_digits, endpoint_fit_error, missing_codes, sine_figures
 from seicycle.post import conversions
 from seicycle.records import RecordError, read_record, write_record
 from seicycle.waveform import window_margins
@@ -47,6 +47,28 @@ def test_sndr_counts_every_spur():
     record = np.sin(31 * phase) + 1e-3 * np.sin(62 * phase) + 3e-3 * np.sin(93 * phase)
     expected = -10 * np.log10(1e-6 + 9e-6)
     assert sine_figures(record)["sndr_db"] == pytest.approx(expected, abs=0.01)
+
+
+# missing codes
+def test_ramp_finds_the_missing_code():
+    assert missing_codes(read_codes("ramp_missing_517.txt")) == [517]
+
+
+def test_complete_ramp_has_no_missing_code():
+    codes = np.repeat(np.arange(1024), 3)
+    assert missing_codes(codes) == []
+
+
+@pytest.mark.parametrize("gaps", [(12, 900), (900, 12)])
+def test_every_missing_code_is_found(gaps):
+    codes = np.repeat(np.arange(1024), 3)
+    codes = codes[~np.isin(codes, gaps)]
+    assert missing_codes(codes) == sorted(gaps)
+
+
+def test_short_ramp_fails():
+    with pytest.raises(ValueError, match="spans codes"):
+        missing_codes(np.arange(100, 900))
 
 
 # endpoint fit

@@ -53,3 +53,18 @@ def sine_figures(samples, cycles=None):
     sndr = 10 * np.log10(signal / noise) if noise > 0 else np.inf
     sfdr = 10 * np.log10(signal / spur) if spur > 0 else np.inf
     return {"sndr_db": float(sndr), "sfdr_db": float(sfdr), "bin": signal_bin}
+
+
+def missing_codes(codes, first=1, last=1022):
+    """Codes from first to last that a slow ramp never hit.
+
+    The end codes take the over- and under-range hits, so the default range
+    leaves them out.
+    """
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise ValueError("the ramp record is empty")
+    if codes.min() > first or codes.max() < last:
+        raise ValueError(f"the ramp spans codes {codes.min()} to {codes.max()}, not {first} to {last}")
+    hits = np.bincount(codes.astype(int), minlength=last + 1)
+    return [int(code) for code in range(first, last + 1) if hits[code] == 0]

@@ -30,6 +30,14 @@ def levels():
     write_record(HERE / "levels_off_by_3.txt", [volts, codes], ["{:.6f}", "{:d}"], NOTE)
 
 
+def ramp():
+    # a slow ramp of four hits a code, with code 517 missing
+    volts = np.linspace(-1.0, 1025.0, 4 * 1026)
+    codes = np.clip(np.floor(volts), 0, 1023).astype(int)
+    codes[codes == 517] = 518
+    write_record(HERE / "ramp_missing_517.txt", [codes], ["{:d}"], NOTE)
+
+
 def broken(codes):
     # cut the sine record short, and garble one row of a copy
     text = (HERE / "ideal_sine_10b.txt").read_text().splitlines()
@@ -97,6 +105,7 @@ def converter_wave():
 def main():
     codes = ideal_sine()
     levels()
+    ramp()
     broken(codes)
     converter_wave()
     print(f"wrote the cases in {HERE}")

@@ -1,0 +1,92 @@
+"""Plot the datasheet curves from a signoff run."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from .measure import endpoint_fit_error, sine_figures, spectrum  # noqa: E402
+from .records import RecordError, read_record  # noqa: E402
+
+CORNERS = ["tt", "ss", "ss_hot", "ff"]
+LSB_V = 1.2 / 1024
+
+
+def plot_levels(spec, out, run_name):
+    # fit error of the 16 levels at every corner
+    figure, (axes, ideal_axes) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    found = 0
+    for corner in CORNERS:
+        path = spec / "levels" / corner / "levels.txt"
+        if not path.exists():
+            continue
+        record = read_record(path, ["vin", "code"], integer_column="code", code_range=(0, 1023))
+        codes = record["code"]
+        line = np.linspace(codes[0], codes[-1], codes.size)
+        axes.plot(1000 * record["vin"], codes - line, "o-", ms=3,
+                  label=f"{corner} ({endpoint_fit_error(codes):.2f} LSB)")
+        ideal = record["vin"] / LSB_V + 512
+        ideal_axes.plot(1000 * record["vin"], codes - ideal, "o-", ms=3, label=corner)
+        found += 1
+    if not found:
+        raise RecordError(f"{spec / 'levels'}: no levels.txt at any corner")
+    axes.set_xlabel("differential input (mV)")
+    axes.set_ylabel("code - endpoint line (LSB)")
+    axes.set_ylim(-2.5, 2.5)
+    axes.axhline(2, color="grey", lw=0.8, ls="--")
+    axes.axhline(-2, color="grey", lw=0.8, ls="--")
+    axes.set_title(f"16 DC levels, endpoint fit ({run_name})", fontsize=9)
+    axes.legend(fontsize=8)
+    ideal_axes.set_xlabel("differential input (mV)")
+    ideal_axes.set_ylabel("code - (512 + vin / LSB)")
+    ideal_axes.set_ylim(-2.5, 2.5)
+    ideal_axes.set_title("offset and gain error, untrimmed", fontsize=9)
+    ideal_axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "levels.png")
+    plt.close(figure)
+
+
+def plot_sine(spec, out, run_name):
+    # spectrum of the coherent sine at tt
+    path = spec / "sine" / "tt" / "sine.txt"
+    codes = read_record(path, ["code"], integer_column="code", code_range=(0, 1023))["code"]
+    power = spectrum(codes)
+    result = sine_figures(codes)
+    power_db = 10 * np.log10(np.maximum(power, 1e-30) / power.max())
+    bins = np.arange(power.size) / codes.size
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.stem(bins[1:], power_db[1:], bottom=-100, basefmt=" ")
+    axes.set_ylim(-100, 5)
+    axes.set_xlabel("frequency / sample rate")
+    axes.set_ylabel("power (dBFS of signal)")
+    axes.set_title(f"{codes.size}-sample sine at tt: SNDR {result['sndr_db']:.2f} dB, "
+                   f"SFDR {result['sfdr_db']:.2f} dB ({run_name})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "sine.png")
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python -m seicycle.datasheet SIGNOFF_FOLDER OUT_FOLDER RUN_NAME", file=sys.stderr)
+        return 2
+    spec, out, run_name = Path(argv[0]) / "spec", Path(argv[1]), argv[2]
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        plot_levels(spec, out, run_name)
+        print(f"wrote {out / 'levels.png'}")
+        plot_sine(spec, out, run_name)
+        print(f"wrote {out / 'sine.png'}")
+    except (RecordError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,135 @@
+Design notes
+============
+
+These notes record how each block was sized, each failure met on the way with its
+cause and fix, and the figures with the command that made them. Figures are from
+the schematic (there is no drawn block yet) and come from ``signoff sim`` runs of
+single benches unless a line names the whole ``signoff run``.
+
+How the figures are made
+------------------------
+
+Every bench is a plain ngspice deck in ``benches/``. ``signoff sim
+signoff/seicycle.toml BENCH --corner C`` runs it at one corner of the locked
+configuration; ``--samples N`` runs mismatch samples where a row has them. The
+whole-converter benches (levels, sine, supply) load the logic as a Verilator
+build in d_cosim (``make cosim``), write their waveforms with ``wrdata``, and
+``python -m seicycle.post`` reads the codes at each VALID pulse, the input at each
+sample and the edge margins from them.
+
+Estimated wire loads
+--------------------
+
+Each parent carries a capacitor to VSS on each long net, named ``Cw_NET``. The
+value is 0.1 fF for each micrometre of the route that a compact floorplan needs,
+which covers first and second metal over substrate with some neighbour coupling.
+The floorplans assumed are a 170 um by 80 um MDAC (the 6 by 6 capacitor array
+with its dummy ring, a switch column beside it, the OTA next to that), an SHA with
+its two 22 um sampling capacitors beside the OTA, and a sub-ADC of two 15 um by
+12 um comparators next to the ladder. In ``seicycle_analog`` the phase lines run
+300 um across the core (30 fF), the held value and the residue 150 um (15 fF),
+the digits 100 um (10 fF) and the enable lines 200 um (20 fF). The leaves carry no
+wire loads, so a block loses only the parent's estimates once it is drawn.
+
+Simulation time
+---------------
+
+The first whole-converter run had about 645 transistors and took 19 s of CPU a
+microsecond of simulated time, so the 16-level bench would have taken 27 minutes.
+Three changes brought it to 10 minutes at tt:
+
+* Devices built of N equal unit fingers are one kit device with ``nf=N``. The kit's
+  models bin on the width of one finger, so such a device carries exactly the
+  current of N repeated units (checked at 5.326 uA against 8 x 0.6658 uA), and its
+  mismatch scales with the total area. This took the SHA OTA from 108 device lines
+  to 40 and the MDAC OTA from 91 to 49, and no block's figure moved.
+* The KLU solver, about a fifth faster on this matrix. It is set only in the
+  whole-converter fixture because it breaks ``.noise``.
+* Steps of up to 5 ns between clock edges (``.tran 1n T 0 5n``); ngspice otherwise
+  caps the step at the 1 ns print step.
+
+Blocks
+------
+
+Clock generator
+~~~~~~~~~~~~~~~
+
+Non-overlapping phases come from a cross-coupled pair of NOR stages. The lead of
+the early phases and the comparator clock delay are poly-and-MIM RC delays sensed
+by LVT inverters, because their corner spread is smaller than that of a gate
+chain. Failures met:
+
+* The early lead spread from 1.9 ns (ff) to 4.0 ns (ss) when a standard inverter
+  sensed the slow RC ramp, which added about 1 ns at ss, 1.62 V, -40 C. LVT
+  inverters sense the ramp now, and the second delay's resistor is 7 % longer.
+* The complements were 0.35 ns late at ss. The output PMOS is 2.5 times the NMOS,
+  with a smaller first stage on the true line.
+
+Comparator and ladder
+~~~~~~~~~~~~~~~~~~~~~
+
+A StrongARM with two input pairs and an SR latch, reset by RST_N. The ladder taps
+carry 1 pF each, because one clock edge pulled the bare taps down by 170 mV and
+the two comparators then saw different common modes. At the default tolerance the
+trapezoidal integrator flipped a latch that had already resolved, which moved the
+trip point by about 50 mV, so both comparator benches run with ``method=gear
+reltol=1e-4``; a 10 ps maximum step gave the same delays within 10 ps. The offset
+bench finds the trip point by bisection (ten decisions at 2 MHz), because a
+120-cycle ramp took four minutes a sample.
+
+SHA
+~~~
+
+A flip-around stage on a PMOS-input folded cascode with a capacitive CMFB whose
+control node is held at SHA_VCMREF while the OTA is cut. The input switches are
+bootstrapped. Failures met:
+
+* The held gain was 0.3 and the outputs ran to 1.6 V. The floating CMFB node
+  supplied the channel charge of the CMFB sinks at restart. The outputs now stay
+  at VCM and the CMFB node at SHA_VCMREF until EN2.
+* The bias lines were kicked by 0.1 to 0.6 V at restart and took 200 ns to
+  recover, because the long current sources had source-side switches. The switches
+  are drain-side, the switched sources short (L = 0.5 um), the VBP and VBN
+  replicas two units wide, and the cascode lines carry 4 pF.
+* A sign-dependent error of 2 mV. The floating folding and cascode nodes carried
+  the last held value into the pair's gate charge; they are equalized in phi2.
+* EN2 had almost no delay, because charge waiting above the current source of the
+  delay cell dumped into its node. The source now sits next to the node.
+* The benches read the held value inside the MDAC's bottom-plate edge, which gave
+  0.15 % of error and outliers. They read 0.5 ns before PH1E falls.
+
+MDAC
+~~~~
+
+A 1.5-bit flip-around stage on a PMOS-input folded cascode followed by an NMOS
+common-source stage, with 1.1 pF of Miller capacitance and a 3.3 kohm nulling
+resistor. Cs and Cf are four 0.125 pF cap_mim_m3_1 units each on each side, a 4 by 4
+common-centroid array. The CMFB senses through 100 fF MIM capacitors that are
+discharged to VCM while the OTA is cut, and an NMOS error pair drives the top
+sources. Failures met:
+
+* A diode-loaded CMFB left 35 mV of output common-mode offset and restarted
+  slowly. It was replaced by the error amplifier.
+* The OTA gain was 77 dB at ss_hot. The top sources and PMOS cascodes are longer.
+* A simple switched-capacitor CMFB on the first stage had the wrong sign through
+  two inverting stages.
+* LVT PMOS cut switches leaked enough at ff to pull the held control node by 0.2 V
+  while cut. The PMOS cut switches are standard devices.
+* Each released current source takes gate charge as its drain leaves the rail,
+  which kicked the shared bias lines. Small MIM capacitors from the enables put the
+  opposite charge back, which cut the restart at tt from 45 ns to 28 ns.
+
+Whole converter
+~~~~~~~~~~~~~~~
+
+* The first levels run stepped the input one frame early, so level k was sampled
+  in place of level k - 1. The steps now start at 9 us.
+* The first saving bench ran a second copy of the core with bias_gen's phase inputs
+  tied high. The MDAC then drew less with its bias left on than when switched,
+  because its output resets and common-mode refresh are timed by the enables and
+  never ran, so its common mode wandered. The bench now takes the always-on current
+  as the settled active-phase current of the same OTA in the same run, and the
+  sha and mdac parents give their OTA its own supply pin (VDDA), so that only OTA
+  current is counted.
+* The first offset run left the bench's VSS net floating, which held every low
+  node of the clock generator at 1.3 V; the bench ties VSS to ground now.

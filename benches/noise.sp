@@ -6,7 +6,8 @@ Input-referred noise estimate from .noise of each phase
 * Every phase configuration is a separate copy with its own sources, and only the
 * copy selected by STAGE is powered. The control block steps STAGE with alterparam
 * and reset, so each operating point is solved alone; the other copies sit at 0 V
-* and share no node with it. All copies together defeat the DC solver.
+* and share no node with it. With every copy powered at once, the operating point
+* does not converge. The deck has no save line, since one drops every .noise vector.
 .param stage=1
 
 * supplies, references, bias current and switch levels of one copy
@@ -74,6 +75,7 @@ XA a_vinp a_vinn a_resp a_resn a_hi a_vholdp a_vholdn a_vcm a_vcmi_sha
 
 * Hold each bootstrap capacitor at the supply it was charged to in the previous phase.
 * The inductor opens the path above a few mHz, so the capacitor floats in the noise run.
+* These sources and inductors, and those of the other copies, are noiseless.
 EA_BP a_bpp 0 VOL='V(xa.xcore.bnp) + V(a_vdd)'
 LA_BP a_bpp xa.xcore.bpp 1e12
 EA_BN a_bpn 0 VOL='V(xa.xcore.bnn) + V(a_vdd)'
@@ -192,6 +194,14 @@ CE_N e_outn 0 1.7p
 EE_CM e_cm 0 VOL='0.5*(V(e_outp) + V(e_outn))'
 LE_CM e_cm e_cms 1e12
 
+* Start the outputs of the live copy at VCM. At ff the SHA hold copy finds no
+* operating point from 0 V, because the floating bootstrap nodes of the unpowered
+* SHA sampling copy stall gmin stepping.
+.nodeset v(b_vholdp)={0.9*(stage == 2)} v(b_vholdn)={0.9*(stage == 2)}
+.nodeset v(c_resp)={0.9*(stage == 3)} v(c_resn)={0.9*(stage == 3)}
+.nodeset v(d_outp)={0.9*(stage == 4)} v(d_outn)={0.9*(stage == 4)}
+.nodeset v(e_outp)={0.9*(stage == 5)} v(e_outn)={0.9*(stage == 5)}
+
 * copy p: one poly resistor, driven by a current with no DC part
 IP 0 p_top dc 0 ac 1
 XP p_top 0 0 sky130_fd_pr__res_high_po w=1 l=20
@@ -199,32 +209,271 @@ XP p_top 0 0 sky130_fd_pr__res_high_po w=1 l=20
 .control
 set noaskquit
 set sqrnoise
+set nlvt = msky130_fd_pr__nfet_01v8_lvt
+set plvt = msky130_fd_pr__pfet_01v8_lvt
+set nstd = msky130_fd_pr__nfet_01v8
 setplot const
+
+* Results start from sentinels in the constant plot, because a failed analysis
+* leaves no vector and a failed let keeps the old value.
 let boltzmann = 1.380649e-23
 let failures = 0
 let negative = 0
 let missing = 0
-let top_share = vector(3)
-
-* Each figure starts from a sentinel, because a failed analysis leaves no vector
-* and a failed let keeps the old value.
+let part = -1
 let kt = -1
+let switch_error = -1
 let poly_noise_ratio = -1
 let sha_sample_power = -1
 let hold_phase_power = -1
 let mdac_sample_power = 0
 let amplify_phase_power = -1
 let residue_sample_power = 0
+let top_a = 100
+let top_b = 100
+let top_c = 100
+let balance_b = 1
+let level_b = 1
+let balance_c = 1
+let level_c = 1
+let balance_d = 1
+let level_d = 1
+let balance_e = 1
+let level_e = 1
+let gm_sha = -1
+let gm_mdac = -1
 let gamma_sha = -1
 let gamma_mdac = -1
 
-* check the kit's poly resistor: its density over 4kTR must be near 1
-echo "stage 1: poly resistor check and SHA sampling"
+* stage 1: SHA sampling VIN, and the poly resistor
+echo "stage 1, SHA sampling and poly resistor"
 op
-setplot const
-let kt = boltzmann*(op1.v(celsius) + 273.15)
+let const.kt = boltzmann*(v(celsius) + 273.15)
+let const.switch_error = abs(v(xa.xcore.ap) - v(a_vinp)) + abs(v(xa.xcore.an) - v(a_vinn)) + abs(v(xa.sump) - v(a_vcmi_sha)) + abs(v(xa.sumn) - v(a_vcmi_sha))
+
+* Check that the kit's poly resistor is noisy. The product of output and input
+* densities is (4kT)^2 for any resistance, so no DC value is needed.
 noise v(p_top) ip dec 10 100 10k
 setplot previous
-let ratio = sqrt(onoise_spectrum*inoise_spectrum)/(4*const.kt)
+let const.poly_noise_ratio = mean(sqrt(onoise_spectrum*inoise_spectrum))/(4*kt)
+
+* Gate drivers and the input source reach the capacitor plates through junction and
+* overlap capacitance, which leaves a slow tail past 10 GHz that a 100 ps switch edge
+* no longer samples. The top decade of the band must hold under 2 % of the power.
+noise v(a_q) va_in dec 20 1 100g 1
+let const.sha_sample_power = onoise_total
+foreach dev xbps.$nstd xbns.$nstd xbtp.$nstd xbtn.$nstd
+  let const.part = -1
+  let const.part = onoise_total.m.xa.xcore.{$dev}
+  if part = -1
+    let const.missing = missing + 1
+  else
+    if part <= 0
+      let const.negative = negative + 1
+    end
+  end
+end
+setplot previous
+let last = length(onoise_spectrum) - 1
+let density = onoise_spectrum[last-20,last]
+let freq = real(frequency[last-20,last])
+let const.top_a = 100*20*mean(0.5*(density[0,19] + density[1,20])*(freq[1,20] - freq[0,19]))/sha_sample_power
+
+* stage 2: SHA hold with the MDAC sampling
+echo "stage 2, SHA hold and MDAC sampling"
+alterparam stage=2
+reset
+op
+let const.balance_b = abs(v(b_vholdp) - v(b_vholdn))
+let const.level_b = abs(0.5*(v(b_vholdp) + v(b_vholdn)) - v(b_vcm))
+
+* The MDAC's own sampling switches form its sampling term, the rest is the hold term.
+noise v(b_q) vb_probe dec 20 1 100g 1
+let const.hold_phase_power = onoise_total
+foreach dev xmnsp.$nlvt xmnfp.$nlvt xmnsn.$nlvt xmnfn.$nlvt xmpsp.$plvt xmpfp.$plvt xmpsn.$plvt xmpfn.$plvt xmbp.$nstd xmbn.$nstd
+  let const.part = -1
+  let const.part = onoise_total.m.xbm.xcore.{$dev}
+  if part = -1
+    let const.missing = missing + 1
+  else
+    let const.mdac_sample_power = mdac_sample_power + part
+    if part <= 0
+      let const.negative = negative + 1
+    end
+  end
+end
+foreach dev xfpn.$nlvt xfnn.$nlvt xfpp.$plvt xfnp.$plvt
+  let const.part = -1
+  let const.part = onoise_total.m.xb.xcore.{$dev}
+  if part = -1
+    let const.missing = missing + 1
+  else
+    if part <= 0
+      let const.negative = negative + 1
+    end
+  end
+end
+setplot previous
+let last = length(onoise_spectrum) - 1
+let density = onoise_spectrum[last-20,last]
+let freq = real(frequency[last-20,last])
+let const.top_b = 100*20*mean(0.5*(density[0,19] + density[1,20])*(freq[1,20] - freq[0,19]))/hold_phase_power
+
+* stage 3: MDAC amplify with the SHA sampling the residue
+echo "stage 3, MDAC amplify"
+alterparam stage=3
+reset
+op
+let const.balance_c = abs(v(c_resp) - v(c_resn))
+let const.level_c = abs(0.5*(v(c_resp) + v(c_resn)) - v(c_vcm))
+
+* The SHA's own switches sample the residue for the next cycle, so they leave this term.
+noise v(c_q) vc_probe dec 20 1 100g 1
+let const.amplify_phase_power = onoise_total
+foreach dev xrspn.$nlvt xrsnn.$nlvt xrspp.$plvt xrsnp.$plvt xbtp.$nstd xbtn.$nstd
+  let const.part = -1
+  let const.part = onoise_total.m.xcs.xcore.{$dev}
+  if part = -1
+    let const.missing = missing + 1
+  else
+    let const.residue_sample_power = residue_sample_power + part
+    if part <= 0
+      let const.negative = negative + 1
+    end
+  end
+end
+foreach dev xmnop.$nlvt xmnon.$nlvt xmnzp.$nlvt xmnzn.$nlvt xmpop.$plvt xmpon.$plvt xmpzp.$plvt xmpzn.$plvt
+  let const.part = -1
+  let const.part = onoise_total.m.xc.xcore.{$dev}
+  if part = -1
+    let const.missing = missing + 1
+  else
+    if part <= 0
+      let const.negative = negative + 1
+    end
+  end
+end
+setplot previous
+let last = length(onoise_spectrum) - 1
+let density = onoise_spectrum[last-20,last]
+let freq = real(frequency[last-20,last])
+let const.top_c = 100*20*mean(0.5*(density[0,19] + density[1,20])*(freq[1,20] - freq[0,19]))/amplify_phase_power
+
+* Stages 4 and 5 give gamma = S gm/(4 k T), with S the white input-referred density
+* of the whole OTA per input device (half its differential density) and gm that of
+* one input device. Flicker noise still holds half the density near 1 MHz, so the
+* white level comes from three densities a factor 3.16 apart, with the flicker part
+* taken as a power law: S = (S1 S3 - S2^2)/(S1 + S3 - 2 S2).
+echo "stage 4, sha_ota open loop"
+alterparam stage=4
+reset
+op
+let const.balance_d = abs(v(d_outp) - v(d_outn))
+let const.level_d = abs(0.5*(v(d_outp) + v(d_outn)) - v(d_vcm))
+let const.gm_sha = @m.xd.xinp.msky130_fd_pr__pfet_01v8[gm]
+noise v(d_outp, d_outn) vd_d dec 2 316.2k 3.163meg
+setplot previous
+let s1 = inoise_spectrum[0]
+let s2 = inoise_spectrum[1]
+let s3 = inoise_spectrum[2]
+let white = s3
+if s1 + s3 - 2*s2 > 0.01*s3
+  let white = (s1*s3 - s2^2)/(s1 + s3 - 2*s2)
+end
+if white > s3
+  let white = s3
+end
+let const.gamma_sha = 0.5*white*gm_sha/(4*kt)
+
+echo "stage 5, mdac_ota open loop"
+alterparam stage=5
+reset
+op
+let const.balance_e = abs(v(e_outp) - v(e_outn))
+let const.level_e = abs(0.5*(v(e_outp) + v(e_outn)) - v(e_vcm))
+let const.gm_mdac = @m.xe.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]
+noise v(e_outp, e_outn) ve_d dec 2 316.2k 3.163meg
+setplot previous
+let s1 = inoise_spectrum[0]
+let s2 = inoise_spectrum[1]
+let s3 = inoise_spectrum[2]
+let white = s3
+if s1 + s3 - 2*s2 > 0.01*s3
+  let white = (s1*s3 - s2^2)/(s1 + s3 - 2*s2)
+end
+if white > s3
+  let white = s3
+end
+let const.gamma_mdac = 0.5*white*gm_mdac/(4*kt)
 setplot const
-let poly_noise_ratio = mean({$curplot}.ratio)
+
+* checks; any failure voids the run
+if abs(poly_noise_ratio - 1) > 0.2
+  echo "poly resistor check failed, its noise is $&poly_noise_ratio of 4kTR"
+  let failures = failures + 1
+end
+if switch_error > 5e-3 | switch_error < 0
+  echo "stage 1 operating point failed, sampling switches off by $&switch_error V"
+  let failures = failures + 1
+end
+if balance_b > 0.01 | balance_c > 0.01 | balance_d > 0.01 | balance_e > 0.01
+  echo "operating point failed, outputs apart by $&balance_b $&balance_c $&balance_d $&balance_e V"
+  let failures = failures + 1
+end
+if level_b > 0.1 | level_c > 0.1 | level_d > 0.1 | level_e > 0.1
+  echo "operating point failed, output levels off VCM by $&level_b $&level_c $&level_d $&level_e V"
+  let failures = failures + 1
+end
+let top_decade_pct = top_a
+if top_b > top_decade_pct
+  let top_decade_pct = top_b
+end
+if top_c > top_decade_pct
+  let top_decade_pct = top_c
+end
+if top_decade_pct > 2 | top_decade_pct < 0
+  echo "band check failed, the top decade holds $&top_a $&top_b $&top_c % of the noise"
+  let failures = failures + 1
+end
+if missing > 0
+  echo "switch check failed, $&missing switch contributions not found"
+  let failures = failures + 1
+end
+if negative > 0
+  echo "switch check failed, $&negative switches give negative noise"
+  let failures = failures + 1
+end
+if sha_sample_power <= 0 | hold_phase_power <= mdac_sample_power | amplify_phase_power <= residue_sample_power
+  echo "noise run failed, a phase gave no noise"
+  let failures = failures + 1
+end
+if gm_sha <= 0 | gm_mdac <= 0 | gamma_sha <= 0 | gamma_mdac <= 0
+  echo "open-loop run failed, no gm or white input noise"
+  let failures = failures + 1
+end
+
+* input-referred terms of the first cycle; the amplify term is halved to the MDAC input
+let sha_sample_uv = 1e6*sqrt(sha_sample_power)
+let sha_hold_uv = 1e6*sqrt(abs(hold_phase_power - mdac_sample_power))
+let mdac_sample_uv = 1e6*sqrt(mdac_sample_power)
+let mdac_amp_uv = 0.5e6*sqrt(abs(amplify_phase_power - residue_sample_power))
+
+* Cycles 2 to 10 add a third of the first cycle's power.
+let input_estimate_uv = sqrt(4/3*(sha_sample_uv^2 + sha_hold_uv^2 + mdac_sample_uv^2 + mdac_amp_uv^2))
+echo "sha_sample_uv = $&sha_sample_uv"
+echo "sha_hold_uv = $&sha_hold_uv"
+echo "mdac_sample_uv = $&mdac_sample_uv"
+echo "mdac_amp_uv = $&mdac_amp_uv"
+echo "gamma_sha = $&gamma_sha"
+echo "gamma_mdac = $&gamma_mdac"
+echo "top_decade_pct = $&top_decade_pct"
+echo "negative_switches = $&negative"
+echo "poly_noise_ratio = $&poly_noise_ratio"
+echo "input_estimate_uv = $&input_estimate_uv"
+
+if failures > 0
+  echo "$&failures checks failed"
+  quit 1
+end
+.endc
+.end

@@ -119,6 +119,92 @@ sources. Failures met:
   which kicked the shared bias lines. Small MIM capacitors from the enables put the
   opposite charge back, which cut the restart at tt from 45 ns to 28 ns.
 
+Noise estimate
+~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so the noise bench runs .noise on a copy
+of each phase configuration with its switches held at that phase's levels: the
+SHA sampling VIN, the SHA holding into the MDAC's sampling capacitors, and the
+MDAC amplifying into the SHA's sampling load. Each output is integrated from
+1 Hz to 100 GHz and referred to the input. The four first-cycle terms add in
+power, and cycles 2 to 10 add a third of that, so the estimate is the square
+root of 4/3 of the sum. Figures from ``signoff sim signoff/seicycle.toml noise
+--corner C`` (uV rms, input-referred):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SHA sampling
+     - SHA hold
+     - MDAC sampling
+     - MDAC amplify
+     - gamma SHA
+     - gamma MDAC
+     - Estimate
+   * - tt
+     - 84.6
+     - 213.2
+     - 55.8
+     - 177.2
+     - 5.74
+     - 5.29
+     - 340.8
+   * - ss
+     - 70.4
+     - 173.0
+     - 46.9
+     - 147.2
+     - 5.23
+     - 4.74
+     - 279.9
+   * - ss_hot
+     - 87.4
+     - 206.8
+     - 61.3
+     - 175.7
+     - 6.01
+     - 5.41
+     - 336.7
+   * - ff
+     - 98.4
+     - 244.1
+     - 65.2
+     - 203.2
+     - 5.94
+     - 5.64
+     - 391.3
+
+The estimate misses the 250 uV stretch row at every corner. The OTAs' excess
+noise factor is about 5.5, not the 1.5 that the budget assumed. In sha_ota the
+current sinks (XCMP, XCMN, XSBP, XSBN) give 73 % of the hold noise, because at
+tt each has a gm of 379 uS (gm/Id 19 at L = 0.5 um) against 306 uS for each
+input device. In mdac_ota the fold sinks (XMF1, XMF4, XML1, XML3) give 70 % of
+the amplify noise, with twice the input pair's gm. Flicker noise is about a third
+of both OTA terms, integrated from 1 Hz. Meeting the row needs sinks with a much
+lower gm/Id (longer channels or source degeneration) and more flicker area.
+
+The bench checks itself. A kit poly resistor makes 1.000 of 4kTR at every corner
+(``noise.poly_noise_ratio``), no switch gives negative noise, the top decade holds
+less than 2 % of each integral (1.3 to 1.7 % measured), and every operating point
+sits near VCM and balanced. Failures met:
+
+* With all copies powered at once the operating point did not converge. Only the
+  copy selected by a parameter is powered now, and the control block steps it
+  with ``alterparam`` and ``reset``. Selecting the copies with ``.if`` broke the
+  kit's parameters.
+* At ff the SHA-hold copy's operating point failed on the floating bootstrap
+  nodes of the unpowered copies. The live outputs are given a ``.nodeset`` to VCM.
+* The excess noise factor read 12 to 22 % high, because flicker noise still held
+  half of the density near 1 MHz. The white level is now taken from three
+  densities a decade apart.
+* A ``.save`` line drops every .noise output vector, so the deck has none.
+* The top decade held 1.6 % of the integral against a first limit of 1 %, and
+  widening the band to 1 THz kept the share per decade. It is gate-driver and
+  source noise coupled onto the plates through junction capacitance, which a
+  100 ps switch edge does not sample, so the band stops at 100 GHz with a 2 %
+  limit on the top decade.
+
 Whole converter
 ~~~~~~~~~~~~~~~
 

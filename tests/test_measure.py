@@ -176,3 +176,34 @@ def test_post_sine_fails_on_a_cut_run(tmp_path):
     assert result.returncode != 0
     assert "sine_wave.txt: 10 codes and 12 samples, 32 expected" in result.stderr
     assert "sndr_db" not in result.stdout
+
+
+# README results table
+def write_run(folder, table_header):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    (spec / "table.md").write_text(
+        table_header + "\n|---|---|---|---|---|---|---|---|\n"
+        "| levels | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |\n")
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\nlevels,tt,0,LSB,schematic\nlevels,ff,0.5,LSB,schematic\n")
+    (folder / "report.json").write_text('{"version": "1", "verdict": "OPEN"}')
+    readme = folder / "README.md"
+    readme.write_text("# x\n<!-- results begin -->\nold\n<!-- results end -->\ntail\n")
+    return readme
+
+
+def test_results_fill_the_readme(tmp_path):
+    from seicycle.results import main
+    readme = write_run(tmp_path, "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |")
+    assert main([str(tmp_path), str(readme)]) == 0
+    text = readme.read_text()
+    assert "| levels | at most 2 | 0 LSB | 0 | not run | not run | 0.5 | schematic |" in text
+    assert "old" not in text and text.endswith("tail\n")
+
+
+def test_results_refuse_an_unknown_table(tmp_path, capsys):
+    from seicycle.results import main
+    readme = write_run(tmp_path, "| Row | Limit | Status |")
+    assert main([str(tmp_path), str(readme)]) == 1
+    assert "table.md" in capsys.readouterr().err

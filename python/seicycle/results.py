@@ -94,7 +94,7 @@ def run_line(folder):
         raise ResultsError(f"{report_path}: no verdict")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     stamp = time.strftime("%Y-%m-%d", time.gmtime(report_path.stat().st_mtime))
-    return (f"Figures of `signoff run signoff/seicycle.toml` (signoff {report.get('version', '?')}) on commit "
+    return (f"Written by `make results` from `signoff run signoff/seicycle.toml` (signoff {report.get('version', '?')}) on commit "
             f"{commit or 'unknown'}, {stamp}, verdict SIGNOFF {report['verdict']}. Mismatch rows give the range of "
             "their samples at each corner and the judged statistic under Worst.")
 

@@ -98,6 +98,92 @@ bootstrapped. Failures met:
 * The benches read the held value inside the MDAC's bottom-plate edge, which gave
   0.15 % of error and outliers. They read 0.5 ns before PH1E falls.
 
+The first offset run (``signoff sim signoff/seicycle.toml offset --corner tt``,
+20 samples) gave 4 mV of sigma for the SHA's input-referred offset against the
+2 mV that the 20 mV loop budget leaves it. The share of each device group, from
+its own offset sensitivity and checked against a 40-sample run of the OTA alone
+(3.73 mV), was about 2 mV each for the input pair, the CMFB sinks, the sinks
+released with the tail and the loads. The sinks ran in weak inversion with more
+gm than the pair. The pair is now W = 120 um in 12 fingers, every sink has
+0.15 V of source degeneration and the loads and tail 0.05 V, and each bias_gen
+replica carries the same resistor. The groups now give 1.16, 0.40, 0.40 and
+0.81 mV, 1.52 mV in all, and the offset bench gives 1.68 mV of sigma on seeds 1 to
+20 (1.17 mV with ``--seed 2``). Failures met on the way:
+
+* With degenerated sources cut only at the drain, the source node stepped by
+  0.2 V at restart, the VBN line jumped by 220 mV and the restart took 38 ns.
+  Each cut source now has a switch on its source side too, with a hold capacitor
+  on the source.
+* Replica sources on the kicked SHA_VBP line let VBN and SHA_VCMREF drift. A
+  100 ns filter only spread the kicks into a drift over the hold phase, so the
+  other lines' replicas now run from SHA_VBPF, a 1 us low-pass copy of SHA_VBP.
+* The CMFB branch restarted in 33 to 59 ns, because the outputs and the CMFB node
+  were released while the tail was still starting, with a charge step. A local
+  L = 2 um inverter in the OTA now releases them 2.1 to 3.4 ns after EN2, through
+  shorts sized for equal NMOS and PMOS charge. This delay is a gate delay, not a
+  current-delay cell, and the common-mode loop's crossover is now 3.4 to 4.3 MHz
+  (it was about 20 MHz) with at least 98 degrees of margin.
+* Wider PMOS series switches took the restart to 47 to 87 ns, with the replicas
+  matched or not. They stay 3 um wide per unit.
+* A weak pull-down on the folding nodes while cut drew charge from the outputs in
+  the non-overlap gap, and was dropped.
+
+The OTA's gain at the edges of the swing stays below the 70 dB that the
+architecture asks for at ss_hot (65.7 dB) and ff (69.6 dB); no row holds it, and
+sha.error_pct is 0.029 % at both. Three attempts on copies did not reach it
+without losing the restart row: cascodes at L = 2 um (66.7 to 68.4 dB at ss_hot,
+but 57 to 85 ns of restart from cascode-gate kicks), less PMOS degeneration
+(66.5 to 67.1 dB, but the CMFB branch took 34.7 ns at ff), and a W = 80 um pair
+(65.9 and 70.3 dB, but 0.125 % of SHA error at ss). The top of the stack at
+1.62 V, with 0.05 V above saturation on the load and the cascode, is the limit.
+
+Figures after these changes, from ``signoff sim signoff/seicycle.toml loop_sha sha
+restart_sha --corner tt,ss,ss_hot,ff`` and ``signoff sim signoff/seicycle.toml
+sha_track --corner tt,ss_hot``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_hot
+     - ff
+   * - loop_sha.dm_pm_deg
+     - 84.9
+     - 86.3
+     - 86.7
+     - 84.3
+   * - loop_sha.cm_pm_deg
+     - 98.5
+     - 100.0
+     - 99.6
+     - 98.3
+   * - loop_sha.dm_gain_db
+     - 72.2
+     - 73.5
+     - 65.7
+     - 69.6
+   * - sha.error_pct
+     - 0.0208
+     - 0.0191
+     - 0.0293
+     - 0.0294
+   * - restart_sha.time_ns
+     - 18.9
+     - 22.0
+     - 23.1
+     - 21.9
+   * - sha_track.sfdr_db
+     - 111.3
+     - not run
+     - 96.7
+     - not run
+
+The noise bench finds VCMI_SHA at 0.902 V at ff, close to mid-rail, where the
+architecture asks the input common modes to keep away from it. It was read
+before these changes and has not been checked since.
+
 MDAC
 ~~~~
 

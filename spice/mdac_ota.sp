@@ -2,15 +2,25 @@
 .subckt mdac_ota INP INN OUTP OUTN CMS CMG MDAC_VBN MDAC_VBNC MDAC_VBP MDAC_VBPC MDAC_VCMREF MDAC_VCLAMP
 + MDAC_EN1 MDAC_EN1B MDAC_EN2 MDAC_EN2B VCM VDD VSS
 
-* input tail, six 5 uA units, cut at EN2; the cascode sets the units at the
-* Vsd of their reference, which the short L=0.5 units need to match
-XMT1 TAILS MDAC_VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
-XMTS TAILC MDAC_EN2B TAILS VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* input tail, six 5 uA units; the cascode sets the units at the Vsd of their
+* reference, which the short L=0.5 units need to match
+XMT1 TAILC MDAC_VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
 XMTC TAIL MDAC_VBPC TAILC VDD sky130_fd_pr__pfet_01v8_lvt W=84 L=0.7 ad=24.36 as=24.36 pd=168.58 ps=168.58
 
-* input pair, 15 uA each; gm/Id 12.5 at ss_hot, L=0.5 for a small input load
-XM1 FP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-XM2 FN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* Input pair, 15 uA each, ten 12/1 fingers, sized for offset: 1 mV threshold
+* sigma per device against 2.8 mV at 30/0.5. Beyond this the gate capacitance
+* lowers the feedback factor about as fast as the area lowers the offset.
+XM1 PDP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8
+XM2 PDN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=120 L=1 nf=10 ad=34.8 as=34.8 pd=245.8 ps=245.8
+
+* The tail is never cut. While the OTA is cut its current is steered into a
+* dummy diode near the fold level, so the common source and the pair keep
+* their operating point and the fold nodes see no charge step at EN2.
+XMSP PDP MDAC_EN2 FP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSN PDN MDAC_EN2 FN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUP PDP MDAC_EN2B DUMP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUN PDN MDAC_EN2B DUMP VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUD DUMP DUMP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 
 * fold sinks returning the tail share, three 5 uA units, cut at EN2; L=1 keeps
 * the gate line light, Vds 0.28 V against Vdsat 0.15 V at ss_hot
@@ -62,18 +72,26 @@ XCCN ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
 
 * Outputs reset to VCM until the output stage starts, so the first-stage
 * release cannot kick the floating outputs before the sense node lets go.
-XMRN1 OUTP MDAC_EN2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRP1 OUTP MDAC_EN2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRN2 OUTN MDAC_EN2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRP2 OUTN MDAC_EN2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Sized to hold the outputs against the SHA sampling kick at the start of phi2
+* at ss, 1.62 V, -40 C.
+XMRN1 OUTP MDAC_EN2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP1 OUTP MDAC_EN2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN2 OUTN MDAC_EN2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP2 OUTN MDAC_EN2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Common-mode sense, discharged while the OTA is cut. It is released with the
 * outputs, after the error amplifier has started, so the step of the error tail
-* does not couple into the floating sense node.
-XCMP CMS OUTP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XCMN CMS OUTN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XMHN CMS MDAC_EN2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHP CMS MDAC_EN2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* does not couple into the floating sense node. The 0.3 pF sense caps keep the
+* release charge of the reset switch to a few mV of output common mode.
+XCMP CMS OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCMN CMS OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XMHN CMS MDAC_EN2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHP CMS MDAC_EN2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* The NMOS half of the sense reset opens last and leaves the sense node 2 to
+* 9 mV low, which the loop then has to remove from the output common mode; this
+* capacitor from EN2 puts most of that charge back.
+XCKS CMS MDAC_EN2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
 * common-mode error amplifier against VCM, 10 uA tail cut at EN1
 XMET1 ETAILD MDAC_VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -94,10 +112,12 @@ XMDC2 EDUM MDAC_VBPC ED2S VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.7 ad=4.06 as=
 * restart; these capacitors from the enables put back the opposite charge.
 XCK1 MDAC_VBN MDAC_EN1B sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 XCK2 MDAC_VBN MDAC_EN2B sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XCK3 MDAC_VBP MDAC_EN2 sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCK4 MDAC_VBPC MDAC_EN2B sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
+XCK3 MDAC_VBP MDAC_EN2 sky130_fd_pr__cap_mim_m3_1 w=0.7 l=0.7
 
-* control node and its twin held at MDAC_VCMREF while cut
-XMH1 CTRL MDAC_EN1 MDAC_VCMREF VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH2 EDUM MDAC_EN1 MDAC_VCMREF VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Control node and its twin held at MDAC_VCMREF while cut, through LVT
+* transmission gates: a lone PMOS is nearly off at 0.83 V at ss, -40 C.
+XMH1 CTRL MDAC_EN1 MDAC_VCMREF VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN1 CTRL MDAC_EN1B MDAC_VCMREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH2 EDUM MDAC_EN1 MDAC_VCMREF VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN2 EDUM MDAC_EN1B MDAC_VCMREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mdac_ota

@@ -55,7 +55,7 @@ test: pytest signoff
 RUN_DIR := build/signoff/seicycle
 RUN_NAME = signoff run at $(shell git rev-parse --short HEAD)
 results: venv
-	$(PYTHON) -m seicycle.results $(RUN_DIR) README.md
+	$(PYTHON) -m seicycle.results $(CONFIG) $(RUN_DIR) README.md
 
 datasheet: venv
 	$(PYTHON) -m seicycle.datasheet $(RUN_DIR) doc/figures "$(RUN_NAME)"

@@ -205,6 +205,100 @@ sources. Failures met:
   which kicked the shared bias lines. Small MIM capacitors from the enables put the
   opposite charge back, which cut the restart at tt from 45 ns to 28 ns.
 
+That first cut restarted in 28.2 ns at tt but 48.1 ns at ss, 41.1 ns at ss_hot and
+68.6 ns at ff (``signoff sim signoff/seicycle.toml restart_mdac --corner C``). The
+causes found, and the fixes:
+
+* The hold on the common-mode control node was a single standard PMOS, nearly off
+  at 0.83 V at ss cold, so the node sat 20 to 65 mV off. It is an LVT transmission
+  gate now.
+* With the tail cut, the pair's common source and the folding nodes floated to
+  about 1.15 V and fell by 0.75 V at EN2, which dipped the first-stage outputs by
+  45 mV and kicked MDAC_VBNC by 180 mV. The tail now stays on while cut, steered
+  into a dummy diode, so the OTA draws 28.7 uA while cut.
+* Kicks stored on the bypass capacitors of MDAC_VBNC and MDAC_VBPC drained through
+  60 to 115 kohm and left 50 ns tails at ff. Each line has 4 pF of its own now.
+* The MDAC_VCLAMP replica sat 7 to 13 mV above the settled first-stage output. Its
+  driver unit is 12 % wider.
+* The output common mode settled 4 to 11 mV from VCM, from the release charge of
+  the sense nodes, and the SHA's sampling kick pulled the outputs before release.
+  The sense capacitors are 0.3 pF, the reset switches twice as wide, a small MIM
+  capacitor from EN2 to the sense node returns the release charge, and the VBP
+  compensation capacitor is half its first size.
+
+The restart is now 27.7, 27.0, 30.5 and 38.2 ns (tt, ss, ss_hot, ff), so the row is
+still missed at ss_hot and ff. At ff VCMI_SHA jumps by 36 to 60 mV at the start of
+phi2 and takes more than 200 ns to recover, and through the SHA's sampling
+capacitors it pulls the MDAC outputs, which alone keeps the output drivers outside
+1 %. Holding VCMI_SHA stiff in a copy brought that branch to 29.7 ns, but the
+common-mode branches then took 43.6 ns, so ff also has a common-mode settling
+problem of its own.
+
+The MDAC's input-referred offset had 3.84 mV of sigma over 20 samples. Its
+largest terms, from each device's sensitivity and the kit's matching figures,
+were the input pair (2.8 mV each, LVT PMOS 30/0.5), the top sources (1.5 mV) and
+the folding sinks (1.2 and 0.95 mV). Three attempts:
+
+1. A 120/1 pair with L = 2 um sinks, top sources, diode loads and references gave
+   2.40 mV, but the restart went to 69 to 140 ns and the common-mode margin at ff
+   to 44.97 degrees. Only the pair was kept.
+2. The 120/1 pair alone, with a matching VCMI_MDAC replica, gives 3.51 mV and
+   holds the restart. Kept.
+3. The first attempt's first stage with a doubled error amplifier (20 uA), the
+   control hold kept until EN2, 2 pF on MDAC_VCMREF and references at three
+   times the current gave 1.92 mV over 10 samples against 2.77 mV for the kept
+   design, but restarted in 25.3, 34.5, 22.5 and 60.0 ns with a ringing
+   common-mode loop at ff, for 30 uA more. It was not kept.
+
+Standard-threshold PMOS would cut the offset but reach 1.1 to 1.3 V of threshold at
+ss cold, which pushes the error pair into triode. Longer sinks and top sources
+double the gate capacitance that the common-mode loop and MDAC_VBN must recharge,
+and degenerated sinks raise the impedance of MDAC_VBN (44 to 54 ns of restart).
+The loop offset row stays missed.
+
+Figures after these changes, from ``signoff sim signoff/seicycle.toml BENCH --corner
+C`` (gain: 20 samples at tt, 3 elsewhere; offset: 20 samples at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_hot
+     - ff
+   * - restart_mdac.time_ns
+     - 27.7
+     - 27.0
+     - 30.5
+     - 38.2
+   * - loop_mdac.dm_pm_deg
+     - 79.7
+     - 80.8
+     - 78.4
+     - 78.3
+   * - loop_mdac.cm_pm_deg
+     - 74.8
+     - 81.1
+     - 76.1
+     - 68.2
+   * - residue.error_lsb
+     - 0.039
+     - 0.019
+     - 0.037
+     - 0.057
+   * - gain.error_pct, worst sample
+     - 0.033
+     - 0.033
+     - 0.040
+     - 0.033
+
+The offset bench then gave a loop offset of -27.6 to +30.0 mV at 3 sigma, with
+1.68 mV of sigma for the SHA and 3.51 mV for the MDAC. The gain bench caps its
+step at 0.25 ns, which moved error_pct by at most 0.0035 % against 0.1 ns over
+three samples at 2.3 times the speed (0.5 ns moved it by 0.0057 %, 2 ns by
+0.021 %).
+
 Noise estimate
 ~~~~~~~~~~~~~~
 
@@ -305,3 +399,26 @@ Whole converter
   current is counted.
 * The first offset run left the bench's VSS net floating, which held every low
   node of the clock generator at 1.3 V; the bench ties VSS to ground now.
+
+Whole sign-off run
+------------------
+
+The ``signoff run`` of commit 108b169, which ``make test`` made in a fresh clone
+on 8 cores in 1665 s, ended SIGNOFF OPEN with every failure on the pending list.
+Its figures are in the README's results table. What it showed beyond the single
+benches above:
+
+* The 16-level codes at the negative end of the scale came out one lower than in
+  the first cut (16 in place of 17 at -0.58 V, tt), and the fit error is 0.8, 1, 0
+  and 1 LSB (tt, ss, ss_hot, ff). The bench's levels sit only 0.07 LSB above a
+  code edge, so an offset of a tenth of an LSB moves a code by one.
+* The sine gave 61.36 dB of SNDR, the supply 0.206 mA and the switched-bias share
+  55.8 %. The share rose from 48.9 % because the MDAC tail now stays on into a
+  dummy diode while cut.
+* The noise bench printed 277 uV at tt, with gamma 1.73 for the SHA (degeneration
+  took it from 5.7) and 4.61 for the MDAC, but stopped on its own band check:
+  the top decade held 2.45 % of the SHA sampling term against its 2 % limit. The
+  stretch row therefore has no figure in this run, at any corner.
+* The planted swapped-reference fault failed the decode row with 20 wrong
+  controls at every corner, and the clean copy passed it.
+

@@ -184,9 +184,14 @@ def write_run(folder, table_header):
     spec.mkdir(parents=True)
     (spec / "table.md").write_text(
         table_header + "\n|---|---|---|---|---|---|---|---|\n"
-        "| levels | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |\n")
+        "| Sixteen levels | at most 2 | 0.5 | LSB | ff | 0 | 0.5 | met on the schematic |\n"
+        "| Offset | at most 20 | 29 | mV | tt | -27 | 29 | missed on the schematic |\n")
     (spec / "values.csv").write_text(
-        "row,where,value,unit,netlist\nlevels,tt,0,LSB,schematic\nlevels,ff,0.5,LSB,schematic\n")
+        "row,where,value,unit,netlist\nlevels,tt,0,LSB,schematic\nlevels,ff,0.5,LSB,schematic\n"
+        'offset,"tt, 3sigma of 20 samples",-27,mV,schematic\noffset,"tt, 3sigma of 20 samples",29,mV,schematic\n')
+    (folder / "limits.toml").write_text('[[spec]]\nname = "offset"\nabout = "Offset"\n')
+    (folder / "config.toml").write_text(
+        f'include = "{folder / "limits.toml"}"\n[[spec]]\nname = "levels"\nabout = "Sixteen levels"\n')
     (folder / "report.json").write_text('{"version": "1", "verdict": "OPEN"}')
     readme = folder / "README.md"
     readme.write_text("# x\n<!-- results begin -->\nold\n<!-- results end -->\ntail\n")
@@ -196,14 +201,15 @@ def write_run(folder, table_header):
 def test_results_fill_the_readme(tmp_path):
     from seicycle.results import main
     readme = write_run(tmp_path, "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |")
-    assert main([str(tmp_path), str(readme)]) == 0
+    assert main([str(tmp_path / "config.toml"), str(tmp_path), str(readme)]) == 0
     text = readme.read_text()
-    assert "| levels | at most 2 | 0 LSB | 0 | not run | not run | 0.5 | schematic |" in text
+    assert "| levels | at most 2 | 0.5 LSB | 0 | not run | not run | 0.5 | schematic |" in text
+    assert "| offset | at most 20 | 29 mV | -27 to 29 (3sigma of 20 samples) |" in text
     assert "old" not in text and text.endswith("tail\n")
 
 
 def test_results_refuse_an_unknown_table(tmp_path, capsys):
     from seicycle.results import main
     readme = write_run(tmp_path, "| Row | Limit | Status |")
-    assert main([str(tmp_path), str(readme)]) == 1
+    assert main([str(tmp_path / "config.toml"), str(tmp_path), str(readme)]) == 1
     assert "table.md" in capsys.readouterr().err

@@ -2,9 +2,11 @@
 
 import csv
 import json
+import re
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 BEGIN = "<!-- results begin -->"
@@ -17,7 +19,26 @@ class ResultsError(Exception):
     pass
 
 
-def read_table(path):
+def row_names(config):
+    """Row names of a configuration and its includes, keyed by their about text."""
+    names = {}
+    paths = [Path(config)]
+    while paths:
+        path = paths.pop()
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ResultsError(f"{path}: cannot be read ({error})") from error
+        for row in data.get("spec", []):
+            default = ["tt"] if "samples" in row else CORNERS
+            names[row.get("about", row["name"])] = (row["name"], row.get("corners", default))
+        if "include" in data:
+            includes = data["include"] if isinstance(data["include"], list) else [data["include"]]
+            paths += [Path(include) for include in includes]
+    return names
+
+
+def read_table(path, names):
     """Rows of signoff's spec/table.md, keyed by row name."""
     try:
         lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
@@ -33,7 +54,10 @@ def read_table(path):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != len(header):
             raise ResultsError(f"{path}: cannot read row {line!r}")
-        rows[cells[0]] = dict(zip(header, cells))
+        if cells[0] not in names:
+            raise ResultsError(f"{path}: row {cells[0]!r} is not in the configuration")
+        name, corners = names[cells[0]]
+        rows[name] = dict(zip(header, cells), corners=corners)
     return rows
 
 
@@ -46,26 +70,35 @@ def read_values(path):
             if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
                 raise ResultsError(f"{path}: unexpected columns {reader.fieldnames}")
             for record in reader:
-                corner = record["where"].split("/")[0]
+                corner, kind = split_where(record["where"])
                 try:
                     value = float(record["value"])
                 except ValueError as error:
                     raise ResultsError(f"{path}: value {record['value']!r} of {record['row']}") from error
                 entry = values.setdefault(record["row"], {"corners": {}, "netlists": set()})
-                entry["corners"].setdefault(corner, []).append(value)
+                entry["corners"].setdefault(corner, {"kind": kind, "values": []})["values"].append(value)
                 entry["netlists"].add(record["netlist"])
     except OSError as error:
         raise ResultsError(f"{path}: cannot be read ({error.strerror})") from error
     return values
 
 
-def figure(samples):
-    # one run prints its value; mismatch samples print their range
-    if not samples:
+def split_where(where):
+    # "tt", "tt sample 3" or "tt, 3sigma of 20 samples"
+    corner = re.split(r"[ ,/]", where.strip())[0]
+    rest = where.strip()[len(corner):].strip(" ,/")
+    return corner, "samples" if rest.startswith("sample") else rest
+
+
+def figure(entry):
+    # one run prints its value, samples their range, a statistic its bounds
+    if entry is None:
         return "not run"
-    if len(samples) == 1:
-        return f"{samples[0]:.4g}"
-    return f"{min(samples):.4g} to {max(samples):.4g} ({len(samples)} samples)"
+    values = entry["values"]
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    label = f"{len(values)} samples" if entry["kind"] == "samples" else entry["kind"]
+    return f"{min(values):.4g} to {max(values):.4g} ({label})"
 
 
 def render(table, values, run_line):
@@ -77,7 +110,8 @@ def render(table, values, run_line):
     ]
     for name, row in table.items():
         measured = values.get(name, {"corners": {}, "netlists": set()})
-        corners = [figure(measured["corners"].get(corner, [])) for corner in CORNERS]
+        corners = [figure(measured["corners"].get(corner)) if corner in row["corners"] else "-"
+                   for corner in CORNERS]
         source = ", ".join(sorted(measured["netlists"])) or "none"
         worst = f"{row['Worst']} {row['Unit']}".strip()
         lines.append(f"| {name} | {row['Limit']} | {worst} | " + " | ".join(corners) + f" | {source} | {row['Status']} |")
@@ -96,16 +130,18 @@ def run_line(folder):
     stamp = time.strftime("%Y-%m-%d", time.gmtime(report_path.stat().st_mtime))
     return (f"Written by `make results` from `signoff run signoff/seicycle.toml` (signoff {report.get('version', '?')}) on commit "
             f"{commit or 'unknown'}, {stamp}, verdict SIGNOFF {report['verdict']}. Mismatch rows give the range of "
-            "their samples at each corner and the judged statistic under Worst.")
+            "their samples or the bounds of their statistic, and Worst is the figure that was judged. Every figure "
+            "comes from the schematic with estimated wire loads, a dash marks a corner that the row does not take, "
+            "and the rows that were not measured are on the pending list.")
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python -m seicycle.results SIGNOFF_FOLDER README", file=sys.stderr)
+    if len(argv) != 3:
+        print("usage: python -m seicycle.results CONFIG SIGNOFF_FOLDER README", file=sys.stderr)
         return 2
-    folder, readme = Path(argv[0]), Path(argv[1])
+    config, folder, readme = Path(argv[0]), Path(argv[1]), Path(argv[2])
     try:
-        table = read_table(folder / "spec" / "table.md")
+        table = read_table(folder / "spec" / "table.md", row_names(config))
         values = read_values(folder / "spec" / "values.csv")
         text = readme.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1:

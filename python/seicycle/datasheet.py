@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from .measure import endpoint_fit_error, sine_figures, spectrum  # noqa: E402
+from .measure import endpoint_deviation, endpoint_fit_error, sine_figures, spectrum  # noqa: E402
 from .records import RecordError, read_record  # noqa: E402
 
 CORNERS = ["tt", "ss", "ss_hot", "ff"]
@@ -26,8 +26,7 @@ def plot_levels(spec, out, run_name):
             continue
         record = read_record(path, ["vin", "code"], integer_column="code", code_range=(0, 1023))
         codes = record["code"]
-        line = np.linspace(codes[0], codes[-1], codes.size)
-        axes.plot(1000 * record["vin"], codes - line, "o-", ms=3,
+        axes.plot(1000 * record["vin"], endpoint_deviation(codes), "o-", ms=3,
                   label=f"{corner} ({endpoint_fit_error(codes):.2f} LSB)")
         ideal = record["vin"] / LSB_V + 512
         ideal_axes.plot(1000 * record["vin"], codes - ideal, "o-", ms=3, label=corner)

@@ -3,13 +3,17 @@
 import numpy as np
 
 
-def endpoint_fit_error(codes):
-    """Worst distance of equally spaced levels' codes from their endpoint line, in LSB."""
+def endpoint_deviation(codes):
+    """Distance of equally spaced levels' codes from their endpoint line, in LSB."""
     codes = np.asarray(codes, dtype=float)
     if codes.size < 3:
         raise ValueError("an endpoint fit needs at least three levels")
-    line = np.linspace(codes[0], codes[-1], codes.size)
-    return float(np.max(np.abs(codes - line)))
+    return codes - np.linspace(codes[0], codes[-1], codes.size)
+
+
+def endpoint_fit_error(codes):
+    """Worst distance of equally spaced levels' codes from their endpoint line, in LSB."""
+    return float(np.max(np.abs(endpoint_deviation(codes))))
 
 
 def code_from_digits(digits):

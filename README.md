@@ -17,7 +17,7 @@ seicycle is a 10-bit, 200 kS/s fully differential cyclic ADC, delivered as hard 
 ## Results
 
 <!-- results begin -->
-Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit 108b169, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Every figure comes from the schematic with estimated wire loads, a dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
+Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit 80ef140, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Every figure comes from the schematic with estimated wire loads, a dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
 
 | Row | Limit | Worst | tt | ss | ss_hot | ff | From | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ make sim CORNER=ss VDD=1.62 TEMP=-40   # the 16-level whole-converter bench at o
 make test                              # the measurement tests, then signoff run on each configuration in signoff/
 ```
 
-`make test` took 1665 s on 8 cores in a fresh clone of commit 108b169 (CI aims at 30 minutes). `make mc SEED=1` runs one mismatch sample of the MDAC gain and comparator offset benches. After a `signoff run`, `make results` writes the table above and `make datasheet` plots the curves of doc/datasheet.rst from it. Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim.
+`make test` took 1244 s on 8 cores in a fresh clone of commit 80ef140 (CI aims at 30 minutes). `make mc SEED=1` runs one mismatch sample of the MDAC gain and comparator offset benches. After a `signoff run`, `make results` writes the table above and `make datasheet` plots the curves of doc/datasheet.rst from it. Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim.
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, with its reason.
 

@@ -50,7 +50,7 @@ XBIAS IBIAS PH1 PH2
 XCORE VHOLDP VHOLDN SUMP SUMN RESP RESN VREFP VCM VREFN VCMI_MDAC DP DPB DZ DZB DM DMB
 + PH1 PH1B PH1E PH1EB PH2 PH2B VDD VSS mdac_core
 XOTA SUMN SUMP OTAP OTAN CMS CMG MDAC_VBN MDAC_VBNC MDAC_VBP MDAC_VBPC MDAC_VCMREF MDAC_VCLAMP
-+ MDAC_EN1 MDAC_EN1B MDAC_EN2 MDAC_EN2B VCM VDD VSS mdac_ota
++ MDAC_EN1 MDAC_EN1B MDAC_EN2 MDAC_EN2B MDAC_EN1 MDAC_EN1B MDAC_EN2 MDAC_EN2B VCM VDD VSS mdac_ota
 
 * wire loads of the mdac parent on the loop nodes
 CWSP SUMP 0 6f

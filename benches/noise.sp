@@ -99,7 +99,7 @@ XB b_vinp b_vinn b_resp b_resn b_hi b_vholdp b_vholdn b_vcm b_vcmi_sha
 + b_sha_vbn b_sha_vbnc b_sha_vbp b_sha_vbpc b_sha_vcmref b_sha_en1 b_sha_en1b b_sha_en2 b_sha_en2b
 + b_ph1 b_ph1b b_ph2 b_ph2b b_ph2e b_ph2eb b_vdd b_vdd 0 sha
 XBM b_vholdp b_vholdn b_resp b_resn b_vrefp b_vcm b_vrefn b_vcmi_mdac b_lo b_hi b_lo b_hi b_lo b_hi
-+ b_mdac_vbn b_mdac_vbnc b_mdac_vbp b_mdac_vbpc b_mdac_vcmref b_mdac_vclamp b_mdac_en1 b_mdac_en1b b_mdac_en2 b_mdac_en2b
++ b_mdac_vbn b_mdac_vbnc b_mdac_vbp b_mdac_vbpc b_mdac_vcmref b_mdac_vclamp b_mdac_en1 b_mdac_en1b b_mdac_en2 b_mdac_en2b b_mdac_en1 b_mdac_en1b b_mdac_en2 b_mdac_en2b
 + b_ph1 b_ph1b b_ph1e b_ph1eb b_ph2 b_ph2b b_vdd b_vdd 0 mdac
 XBS b_vholdp b_vholdn b_vrefp b_vrefn b_lo b_lo b_cmphi b_cmplo b_vdd 0 subadc
 
@@ -134,7 +134,7 @@ XC_BIAS c_ibias c_ph1 c_ph2
 RC_INP c_vcm c_vinp 300
 RC_INN c_vcm c_vinn 300
 XC c_vholdp c_vholdn c_resp c_resn c_vrefp c_vcm c_vrefn c_vcmi_mdac c_lo c_hi c_hi c_lo c_lo c_hi
-+ c_mdac_vbn c_mdac_vbnc c_mdac_vbp c_mdac_vbpc c_mdac_vcmref c_mdac_vclamp c_mdac_en1 c_mdac_en1b c_mdac_en2 c_mdac_en2b
++ c_mdac_vbn c_mdac_vbnc c_mdac_vbp c_mdac_vbpc c_mdac_vcmref c_mdac_vclamp c_mdac_en1 c_mdac_en1b c_mdac_en2 c_mdac_en2b c_mdac_en1 c_mdac_en1b c_mdac_en2 c_mdac_en2b
 + c_ph1 c_ph1b c_ph1e c_ph1eb c_ph2 c_ph2b c_vdd c_vdd 0 mdac
 XCS c_vinp c_vinn c_resp c_resn c_lo c_vholdp c_vholdn c_vcm c_vcmi_sha
 + c_sha_vbn c_sha_vbnc c_sha_vbp c_sha_vbpc c_sha_vcmref c_sha_en1 c_sha_en1b c_sha_en2 c_sha_en2b
@@ -188,7 +188,7 @@ VE_D e_d 0 dc 0 ac 1
 EE_P e_inp 0 VOL='V(e_vcmi_mdac) + 0.5*V(e_d)'
 EE_N e_inn 0 VOL='V(e_vcmi_mdac) - 0.5*V(e_d)'
 XE e_inp e_inn e_outp e_outn e_cms e_cms e_mdac_vbn e_mdac_vbnc e_mdac_vbp e_mdac_vbpc e_mdac_vcmref e_mdac_vclamp
-+ e_mdac_en1 e_mdac_en1b e_mdac_en2 e_mdac_en2b e_vcm e_vdd 0 mdac_ota
++ e_mdac_en1 e_mdac_en1b e_mdac_en2 e_mdac_en2b e_mdac_en1 e_mdac_en1b e_mdac_en2 e_mdac_en2b e_vcm e_vdd 0 mdac_ota
 CE_P e_outp 0 1.7p
 CE_N e_outn 0 1.7p
 EE_CM e_cm 0 VOL='0.5*(V(e_outp) + V(e_outn))'
@@ -258,9 +258,9 @@ setplot previous
 let const.poly_noise_ratio = mean(sqrt(onoise_spectrum*inoise_spectrum))/(4*kt)
 
 * Gate drivers and the input source reach the capacitor plates through junction and
-* overlap capacitance, which leaves a slow tail past 10 GHz that a 100 ps switch edge
-* no longer samples. The top decade of the band must hold under 2 % of the power.
-noise v(a_q) va_in dec 20 1 100g 1
+* overlap capacitance, which leaves a slow tail past 10 GHz. The band runs to 10 THz,
+* where that tail has died away, and its top decade must hold under 2 % of the power.
+noise v(a_q) va_in dec 20 1 10t 1
 let const.sha_sample_power = onoise_total
 foreach dev xbps.$nstd xbns.$nstd xbtp.$nstd xbtn.$nstd
   let const.part = -1
@@ -288,7 +288,7 @@ let const.balance_b = abs(v(b_vholdp) - v(b_vholdn))
 let const.level_b = abs(0.5*(v(b_vholdp) + v(b_vholdn)) - v(b_vcm))
 
 * The MDAC's own sampling switches form its sampling term, the rest is the hold term.
-noise v(b_q) vb_probe dec 20 1 100g 1
+noise v(b_q) vb_probe dec 20 1 10t 1
 let const.hold_phase_power = onoise_total
 foreach dev xmnsp.$nlvt xmnfp.$nlvt xmnsn.$nlvt xmnfn.$nlvt xmpsp.$plvt xmpfp.$plvt xmpsn.$plvt xmpfn.$plvt xmbp.$nstd xmbn.$nstd
   let const.part = -1
@@ -328,7 +328,7 @@ let const.balance_c = abs(v(c_resp) - v(c_resn))
 let const.level_c = abs(0.5*(v(c_resp) + v(c_resn)) - v(c_vcm))
 
 * The SHA's own switches sample the residue for the next cycle, so they leave this term.
-noise v(c_q) vc_probe dec 20 1 100g 1
+noise v(c_q) vc_probe dec 20 1 10t 1
 let const.amplify_phase_power = onoise_total
 foreach dev xrspn.$nlvt xrsnn.$nlvt xrspp.$plvt xrsnp.$plvt xbtp.$nstd xbtn.$nstd
   let const.part = -1

@@ -1,33 +1,20 @@
-seicycle saving: OTA average current, switched bias against always on
-.include $ROOT/spice/sha.sp
-.include $ROOT/spice/mdac.sp
-.include $ROOT/spice/subadc.sp
+seicycle saving: OTA average current, switched bias against a copy biased always on
+.include $ROOT/benches/include/cells.sp
 
-* One converter core with its own supplies for the two OTAs. An OTA biased always on
-* draws, in both phases, the current that the switched OTA draws once settled in its
-* active phase. That current is read from the same run, because the output resets and
-* the common-mode refresh of these OTAs are timed by their enables and cannot run with
-* the bias left on.
-.subckt saving_core VINP VINN VREFP VCM VREFN IBIAS CLK RST_N SEL_IN VDD VDD_SHA VDD_MDAC VSS
-XCLK CLK PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB CKCMP VDD VSS clockgen
-XBIAS IBIAS PH1 PH2
-+ SHA_VBN SHA_VBNC SHA_VBP SHA_VBPC SHA_VCMREF SHA_EN1 SHA_EN1B SHA_EN2 SHA_EN2B
-+ MDAC_VBN MDAC_VBNC MDAC_VBP MDAC_VBPC MDAC_VCMREF MDAC_VCLAMP MDAC_EN1 MDAC_EN1B MDAC_EN2 MDAC_EN2B
-+ VCMI_SHA VCMI_MDAC VDD VSS bias_gen
-XSHA VINP VINN RESP RESN SEL_IN VHOLDP VHOLDN VCM VCMI_SHA
-+ SHA_VBN SHA_VBNC SHA_VBP SHA_VBPC SHA_VCMREF SHA_EN1 SHA_EN1B SHA_EN2 SHA_EN2B
-+ PH1 PH1B PH2 PH2B PH2E PH2EB VDD VDD_SHA VSS sha
-XMDAC VHOLDP VHOLDN RESP RESN VREFP VCM VREFN VCMI_MDAC DP DPB DZ DZB DM DMB
-+ MDAC_VBN MDAC_VBNC MDAC_VBP MDAC_VBPC MDAC_VCMREF MDAC_VCLAMP MDAC_EN1 MDAC_EN1B MDAC_EN2 MDAC_EN2B
-+ PH1 PH1B PH1E PH1EB PH2 PH2B VDD VDD_MDAC VSS mdac
-XSUB VHOLDP VHOLDN VREFP VREFN CKCMP RST_N CMP_HI CMP_LO VDD VSS subadc
-XDEC CMP_HI CMP_LO PH2 PH2B DP DPB DZ DZB DM DMB VDD VSS dac_decode
-.ends saving_core
+* Two copies of the core, each with its clock generator, bias generator and conversion
+* loop, on the same clock, inputs and references. Copy S is the product, its OTAs
+* switched in their own stage's sampling phase. Copy A has the same devices with the
+* OTAs' enables tied on; its output resets, common-mode refresh and clamps still run on
+* their phases, the SHA's from PH2 and the MDAC's from its hold pins, which copy A's bias
+* generator drives from its enables as the product's parent does. Each OTA has its own
+* supply source in each copy, so the four currents are read apart.
 
 * supplies, references and bias
 Vdd vdd 0 {vdd}
-Vsha vdd_sha 0 {vdd}
-Vmdac vdd_mdac 0 {vdd}
+Vsha_s vdd_sha_s 0 {vdd}
+Vmdac_s vdd_mdac_s 0 {vdd}
+Vsha_a vdd_sha_a 0 {vdd}
+Vmdac_a vdd_mdac_a 0 {vdd}
 Vrefp refp_src 0 1.2
 Rrefp refp_src vrefp 50
 Crefp vrefp 0 2n
@@ -37,7 +24,8 @@ Cvcm vcm 0 2n
 Vrefn refn_src 0 0.6
 Rrefn refn_src vrefn 50
 Crefn vrefn 0 2n
-Ibias vdd ibias 10u
+Ibias_s vdd ibias_s 10u
+Ibias_a vdd ibias_a 10u
 
 * 2 MHz clock, reset released, input select high in phi2 of every tenth cycle
 Vclk clk_src 0 PULSE(0 {vdd} 0 1n 1n 249n 500n)
@@ -52,29 +40,59 @@ Vinn vinn_src 0 SIN(0.9 -0.25 21.3k 0 0 0)
 Rinp vinp_src vinp 100
 Rinn vinn_src vinn 100
 
-XCORE vinp vinn vrefp vcm vrefn ibias clk rst_n sel_in vdd vdd_sha vdd_mdac 0 saving_core
+* copy S, switched as in the product
+XCLK_S clk s_ph1 s_ph1b s_ph1e s_ph1eb s_ph2 s_ph2b s_ph2e s_ph2eb s_ckcmp vdd 0 clockgen
+XBIAS_S ibias_s s_ph1 s_ph2
++ s_sha_vbn s_sha_vbnc s_sha_vbp s_sha_vbpc s_sha_vcmref s_sha_en1 s_sha_en1b s_sha_en2 s_sha_en2b
++ s_mdac_vbn s_mdac_vbnc s_mdac_vbp s_mdac_vbpc s_mdac_vcmref s_mdac_vclamp
++ s_mdac_en1 s_mdac_en1b s_mdac_en2 s_mdac_en2b
++ s_vcmi_sha s_vcmi_mdac vdd 0 bias_gen
+XLOOP_S vinp vinn vrefp vcm vrefn rst_n sel_in s_cmp_hi s_cmp_lo
++ s_ph1 s_ph1b s_ph1e s_ph1eb s_ph2 s_ph2b s_ph2e s_ph2eb s_ckcmp
++ s_sha_vbn s_sha_vbnc s_sha_vbp s_sha_vbpc s_sha_vcmref s_sha_en1 s_sha_en1b s_sha_en2 s_sha_en2b
++ s_mdac_vbn s_mdac_vbnc s_mdac_vbp s_mdac_vbpc s_mdac_vcmref s_mdac_vclamp
++ s_mdac_en1 s_mdac_en1b s_mdac_en2 s_mdac_en2b
++ s_mdac_en1 s_mdac_en1b s_mdac_en2 s_mdac_en2b
++ s_vcmi_sha s_vcmi_mdac vdd vdd_sha_s vdd_mdac_s 0 seicycle_loop
+
+* copy A, the OTAs' enables tied on, the MDAC's holds on their phases
+XCLK_A clk a_ph1 a_ph1b a_ph1e a_ph1eb a_ph2 a_ph2b a_ph2e a_ph2eb a_ckcmp vdd 0 clockgen
+XBIAS_A ibias_a a_ph1 a_ph2
++ a_sha_vbn a_sha_vbnc a_sha_vbp a_sha_vbpc a_sha_vcmref a_sha_en1 a_sha_en1b a_sha_en2 a_sha_en2b
++ a_mdac_vbn a_mdac_vbnc a_mdac_vbp a_mdac_vbpc a_mdac_vcmref a_mdac_vclamp
++ a_mdac_en1 a_mdac_en1b a_mdac_en2 a_mdac_en2b
++ a_vcmi_sha a_vcmi_mdac vdd 0 bias_gen
+XLOOP_A vinp vinn vrefp vcm vrefn rst_n sel_in a_cmp_hi a_cmp_lo
++ a_ph1 a_ph1b a_ph1e a_ph1eb a_ph2 a_ph2b a_ph2e a_ph2eb a_ckcmp
++ a_sha_vbn a_sha_vbnc a_sha_vbp a_sha_vbpc a_sha_vcmref vdd 0 vdd 0
++ a_mdac_vbn a_mdac_vbnc a_mdac_vbp a_mdac_vbpc a_mdac_vcmref a_mdac_vclamp
++ vdd 0 vdd 0
++ a_mdac_en1 a_mdac_en1b a_mdac_en2 a_mdac_en2b
++ a_vcmi_sha a_vcmi_mdac vdd vdd_sha_a vdd_mdac_a 0 seicycle_loop
 
 .tran 1n 11u
 .control
-save i(vsha) i(vmdac)
+save i(vsha_s) i(vmdac_s) i(vsha_a) i(vmdac_a)
 run
 
-* frame averages of the switched OTAs over two frames
-meas tran q_sha integ i(vsha) from=1u to=11u
-meas tran q_mdac integ i(vmdac) from=1u to=11u
-let sha_switched_ua = -1e6 * q_sha / 10u
-let mdac_switched_ua = -1e6 * q_mdac / 10u
-
-* settled active-phase currents, the last 100 ns before phi1e and phi2e fall
-meas tran i_sha avg i(vsha) from=10.12u to=10.22u
-meas tran i_mdac avg i(vmdac) from=10.37u to=10.47u
-let sha_on_ua = -1e6 * i_sha
-let mdac_on_ua = -1e6 * i_mdac
+* frame averages over two frames, after the first microsecond
+meas tran q_sha_s integ i(vsha_s) from=1u to=11u
+meas tran q_mdac_s integ i(vmdac_s) from=1u to=11u
+meas tran q_sha_a integ i(vsha_a) from=1u to=11u
+meas tran q_mdac_a integ i(vmdac_a) from=1u to=11u
+let sha_switched_ua = -1e6 * q_sha_s / 10u
+let mdac_switched_ua = -1e6 * q_mdac_s / 10u
+let sha_on_ua = -1e6 * q_sha_a / 10u
+let mdac_on_ua = -1e6 * q_mdac_a / 10u
+let sha_pct = 100 * sha_switched_ua / sha_on_ua
+let mdac_pct = 100 * mdac_switched_ua / mdac_on_ua
 let ratio_pct = 100 * (sha_switched_ua + mdac_switched_ua) / (sha_on_ua + mdac_on_ua)
 echo "sha_switched_ua = $&sha_switched_ua"
 echo "mdac_switched_ua = $&mdac_switched_ua"
 echo "sha_on_ua = $&sha_on_ua"
 echo "mdac_on_ua = $&mdac_on_ua"
+echo "sha_pct = $&sha_pct"
+echo "mdac_pct = $&mdac_pct"
 echo "ratio_pct = $&ratio_pct"
 .endc
 .end

@@ -5,9 +5,8 @@ seicycle is a 10-bit, 200 kS/s fully differential cyclic ADC for SKY130 at 1.8 V
 delivered as hard IP for MEMS and image-sensor readout. It has one channel. An
 input SHA and one 1.5-bit MDAC recycle the residue ten times per sample, two
 StrongARM comparators take a redundant digit in each 2 MHz clock cycle, and the
-logic corrects the digits into the code. Each OTA's bias is cut while its own
-stage samples and is restored through current-delay cells at the start of its
-active phase, which halves the OTAs' average current.
+logic corrects the digits into the code. You supply the references, a 10 uA bias
+current and the clock; the IP returns a 10-bit code with a VALID strobe.
 
 Design choices
 --------------
@@ -75,6 +74,68 @@ Operating conditions
    * - Latency
      - one frame and one cycle from the sample to VALID
 
+Supply current
+--------------
+
+The IP draws current from every pin that you drive. At tt, 1.8 V and 200 kS/s
+(``supply`` bench of the run named in the README):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Current (mA)
+   * - VDD
+     - 0.207
+   * - IBIAS
+     - 0.010
+   * - VREFP
+     - 0.0067
+   * - VCM
+     - 0.0002
+   * - VREFN
+     - 0.0067
+   * - Total
+     - 0.230
+
+The reference currents are given by magnitude; VREFN sinks its current.
+
+Switched bias
+-------------
+
+Each OTA's bias is cut while its own stage samples, and is restored in a fixed
+order through current-delay cells at the start of its active phase. Every
+branch of the SHA OTA has a series switch, its 40 uA tail (eight 5 uA units)
+included. The MDAC OTA's input tail (30 uA, six 5 uA units) is not cut: while
+the MDAC samples, it is steered into a dummy diode near the fold level, so the
+pair and its common source keep their operating point. It is the whole of the
+MDAC OTA's current while cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - OTA
+     - Always on (uA)
+     - Switched (uA)
+     - Share of always on
+   * - SHA
+     - 80.0
+     - 39.3
+     - 49.1 %
+   * - MDAC
+     - 145.4
+     - 85.5
+     - 58.8 %
+   * - Both
+     - 225.4
+     - 124.7
+     - 55.3 %
+
+The figures are frame averages at tt from the ``saving`` bench of the run named
+in the README, which holds the product's core and a copy with the OTAs' enables
+tied on in one deck. The copy keeps its resets and common-mode refresh on their
+phases.
+
 Timing
 ------
 
@@ -84,13 +145,19 @@ D = sum of dk 2^(10-k), CODE = clamp(floor((D + 1024) / 2), 0, 1023). After
 RST_N is released, VALID stays low until the first whole conversion, and then
 pulses once every ten cycles.
 
+At power-up you can release RST_N 1 us after VDD has settled. With VDD, the
+references and IBIAS ramped from 0 in 10 us, the first VALID code comes 21.6 to 22.1 us
+after the ramp starts and equals the code of the same input three frames later,
+at every corner (``power_up`` bench of the run named in the README).
+
 Performance
 -----------
 
-The results table of the README lists every row with its limit and its figure at
-each corner, from the sign-off run named above it. The curves below come from
-the same run (``make datasheet`` plots them from ``build/signoff/seicycle``). All
-figures are from the schematic with estimated wire loads; no block is drawn yet.
+You find every row with its limit and its figure at each corner in the README's
+results table, from the sign-off run named above it. The curves below come from
+the same run (``make datasheet`` plots them from ``build/signoff/seicycle``).
+Every bench that holds the MDAC core runs on its extracted netlist; the other
+blocks are schematics with estimated wire loads.
 
 .. figure:: figures/levels.png
 
@@ -107,3 +174,20 @@ figures are from the schematic with estimated wire loads; no block is drawn yet.
 The input-referred noise is an estimate from .noise of each phase
 configuration, because ngspice has no periodic noise analysis and its devices
 are silent in transient (row ``noise``, stretch).
+
+.. figure:: figures/residue.png
+
+   MDAC residue settling after the bias restart on the extracted core, at each
+   corner. Each curve is the largest distance, over the eight tests of the
+   residue bench, between the residue and its value 240 ns after phi2 rises.
+   The row reads the error at 200 ns.
+
+Layout
+------
+
+.. figure:: figures/mdac_core_layout.png
+
+   The drawn MDAC core, 92.7 um by 72.3 um. The 16 capacitor units (7.75 um MIM) sit in one
+   common-centroid array inside a ring of dummy units, the two sides mirror
+   images, with the switch column to its right.
+

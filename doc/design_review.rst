@@ -73,7 +73,7 @@ Serious findings
      - At full-scale inputs the residue equals the reference for any Cs/Cf ratio, so a residue bench driven only there cannot see a ratio error. A 2 fF layout parasitic across each 500 fF Cs gives 1.5 LSB of error just above the 0.15 V threshold, and 0.2 % of gain error.
      - The residue bench also applies inputs just inside and just outside both thresholds with the matching digit, and reports the worst error over all of them.
      - ``residue.error_lsb`` with ``residue.error_threshold_lsb`` beside it; on the extracted core once it is drawn.
-     - 0.029 LSB worst near the thresholds (ff) on the schematic (signoff run on commit 108b169). The extracted core is pending.
+     - On the extracted core: 0.030 LSB worst near the thresholds and 0.042 LSB at full scale, both at ff, in the CI run of commit aff5e2d and in the core's own sign-off (signoff/mdac_core.toml) of the same run.
 
 Lesser findings
 ---------------
@@ -101,7 +101,7 @@ Lesser findings
    * - L4
      - Summing-node coupling in the drawn core changes the gain, 0.2 % per fF.
      - At most 0.25 fF from summing node to output in the drawn core.
-     - Extracted residue and gain benches, once the core is drawn
+     - ``coupling.worst_ff`` (project row ``coupling``) from the extracted core: no capacitor between the summing nodes and the outputs, 0 fF; extracted residue and gain benches
    * - L5
      - The SHA load was understated.
      - 1.40 pF on each side, comparators and CMFB capacitors included.
@@ -118,3 +118,81 @@ Lesser findings
      - The comparator formula named the IP inputs, and the swing on each side read as twice full scale.
      - Comparators read VHOLDP - VHOLDN; full scale is +-0.6 V differential.
      - ``subadc`` wiring; levels bench
+
+Review of the first circuit
+---------------------------
+
+A second review read the first circuit, which converted at every corner on the
+schematic. Cases D1 to D10 are its findings, at tt unless a corner is named.
+"Latest result" gives the figure and the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 16 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Latest result
+   * - D1
+     - serious
+     - Devices that the kit's Magic generators cannot draw: MIM capacitors of 0.7 to 1.8 um (XCK1 to XCK3 and XCKS in mdac_ota, XSHA_CD2 in bias_gen) and of 44.6 um (five in bias_gen), and res_high_po at widths of 8, 4, 2 and 1 um (sha_ota, bias_gen).
+     - Every resistor is at a kit width (5.73, 2.85, 1.41 or 0.69 um) with its length rescaled to the same resistance at tt. Each 44.6 um capacitor is four 22.2 um units on repeated instance lines. XSHA_CD2 is a 2 um unit (10 fF). The charge-return capacitors XCK1 to XCK3 and XCKS are MOS capacitors of the same charge, whose channel charge also tracks the switches that they compensate.
+     - A scan of every device line of spice/ against the kit's ranges finds none outside them; restart, offset, loop and residue benches rerun.
+     - Met: no device outside the kit's ranges. The restart, offset, loop and residue rows were rerun in the CI run of commit aff5e2d. Every row that was met stays met except restart_mdac at tt, which now takes 31.3 ns against 27.7 ns before; that row was already missed at ss_hot and ff and stays pending, as does loop_offset.
+   * - D2
+     - serious
+     - The crossings were never run, and VCMI_SHA read 0.902 V at ff unchecked.
+     - ``make crossings`` runs each block's shortest bench at the crossings of the ranges; ``sha`` prints ``sha.vcmi_sha_v``.
+     - The crossing table in the design notes.
+     - Run: the crossing table is in the design notes (commit 746eb26), and only the restart rows miss there; it is to be rerun on the kept SHA, as the pending list says. VCMI_SHA reads 0.24 V (ss) to 0.87 V (ff) in the CI run of commit aff5e2d, and the SHA error row is met at every corner.
+   * - D3
+     - serious
+     - The MDAC OTA's tail was never cut: 28.65 uA, 20 % of its 144.2 uA active current, flowed into a dummy diode while the MDAC sampled, so the MDAC alone saved only to 59.3 % of always on.
+     - One attempt, recorded in the design notes: a series switch cut the tail while PH1 was high, with the pair's common source held at a replica level until EN1. It gave 49.1 % for the MDAC, but in one of the offset bench's 20 mismatch draws the MDAC no longer regulated after its restart, so the steering into the dummy diode was kept. README and datasheet give the tail current (30 uA) and each OTA's figure.
+     - ``saving.sha_pct``, ``saving.mdac_pct`` and ``saving.ratio_pct`` (project rows ``saving_sha``, ``saving_mdac``); ``restart_mdac.time_ns``; ``residue.error_lsb``.
+     - Steering kept after one attempt. In the CI run of commit aff5e2d the SHA OTA draws 49.1 % and the MDAC OTA 58.8 % of its always-on copy, 55.3 % for both (limit 80 %).
+   * - D4
+     - lesser
+     - ``supply`` counted VDD only; IBIAS (10 uA) and the reference currents (13.7 uA) were left out.
+     - ``supply.current_ma`` is the sum of the VDD, IBIAS, VREFP, VCM and VREFN currents, each printed beside it.
+     - ``supply.current_ma`` with ``supply.vdd_ma``, ``supply.ibias_ma``, ``supply.vrefp_ma``, ``supply.vcm_ma``, ``supply.vrefn_ma``.
+     - Met: 0.230 mA in the CI run of commit aff5e2d (VDD 0.207, IBIAS 0.010, VREFP 0.0067, VCM 0.0002, VREFN 0.0067 mA).
+   * - D5
+     - lesser
+     - ``saving`` compared the switched OTA with its own settled current, not with the same OTAs biased always on.
+     - The bench holds two copies of the core in one deck. Copy A has the OTAs' enables tied on; its SHA resets and common-mode refresh run on PH2, and the MDAC's on new hold pins that its bias generator drives from its enables, as the product's parent does.
+     - ``saving.ratio_pct`` from the two copies.
+     - Met: ratio_pct 55.3 % from the two copies in the CI run of commit aff5e2d.
+   * - D6
+     - lesser
+     - ``sha`` loaded the SHA with an ideal 0.2 pF, and the residue, gain and restart benches left out the parents' wire loads; ``saving_core`` left out every top-level wire load.
+     - One fixture instantiates the parents, seicycle_analog with its clock generator, bias generator and conversion loop (seicycle_loop), so each block sees its real next stage and every parent's wire loads. The saving bench instantiates the same parents twice.
+     - ``sha``, ``restart_sha``, ``residue``, ``gain``, ``restart_mdac``, ``offset`` and ``saving`` benches.
+     - Done. On the fixture the gain bench first took d = +-1 at +-0.1 V from the comparators, which decide on a disturbed held value, and it now holds d = 0 (design notes). The gain row's 20 samples in the CI run of commit aff5e2d are in the README's table.
+   * - D7
+     - lesser
+     - Power-up was never simulated.
+     - A ``power_up`` bench ramps VDD, the references and IBIAS from 0 in 10 us, releases RST_N 1 us later, and holds +0.5 V at the input.
+     - ``power_up.first_code_error_lsb`` (project row ``power_up``, at most 2 LSB).
+     - Met: 0 LSB at every corner in the CI run of commit aff5e2d. The first VALID comes at 21.6 to 22.1 us with code 939, the same as three frames later.
+   * - D8
+     - lesser
+     - The noise bench stopped on its own band check (2.45 % against 2 %).
+     - The band runs to 10 THz; the top decade's share then passes the check, and the estimate is printed at every corner, labelled as an estimate from .noise.
+     - ``noise.input_estimate_uv`` (stretch row ``noise``).
+     - The band check passes (top decade 0.75 to 1.02 %). On the extracted core the bench cannot name the MDAC core's switches and gives no estimate, which the pending list holds. The last estimate, on the schematic core, is 278.6 uV at tt.
+   * - D9
+     - lesser
+     - A digit list of the wrong length gave a code without complaint.
+     - ``code_from_digits`` fails with "a conversion takes ten digits, got N".
+     - ``tests/test_measure.py`` with 0, 9 and 11 digits.
+     - Met: the test passes in every ``make test``.
+   * - D10
+     - serious
+     - ``make mc SEED=1`` stopped at once, since signoff sim refuses one sample.
+     - ``make mc`` runs SAMPLES (default 3) mismatch samples of the gain and comparator offset benches from SEED, and ``make test`` runs it.
+     - ``make mc SEED=1`` inside ``make test``.
+     - Met: make mc SEED=1 prints each of three samples and runs in every make test.

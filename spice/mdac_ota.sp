@@ -1,6 +1,6 @@
 * MDAC OTA
 .subckt mdac_ota INP INN OUTP OUTN CMS CMG MDAC_VBN MDAC_VBNC MDAC_VBP MDAC_VBPC MDAC_VCMREF MDAC_VCLAMP
-+ MDAC_EN1 MDAC_EN1B MDAC_EN2 MDAC_EN2B VCM VDD VSS
++ MDAC_EN1 MDAC_EN1B MDAC_EN2 MDAC_EN2B MDAC_HOLD1 MDAC_HOLD1B MDAC_HOLD2 MDAC_HOLD2B VCM VDD VSS
 
 * input tail, six 5 uA units; the cascode sets the units at the Vsd of their
 * reference, which the short L=0.5 units need to match
@@ -48,9 +48,9 @@ XMP3 TOPN CTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=4.64 as=4.64
 XMPS2 TOPSN MDAC_EN1B TOPN VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC2 X1N MDAC_VBPC TOPSN VDD sky130_fd_pr__pfet_01v8_lvt W=28 L=0.7 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-* first-stage clamps to the replica of the output-stage gate bias, open at EN2
-XMCLP X1P MDAC_EN2B MDAC_VCLAMP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCLN X1N MDAC_EN2B MDAC_VCLAMP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* first-stage clamps to the replica of the output-stage gate bias, open at HOLD2
+XMCLP X1P MDAC_HOLD2B MDAC_VCLAMP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCLN X1N MDAC_HOLD2B MDAC_VCLAMP VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output stage, seven units a side, 44 uA at tt, cut at EN2; gm 0.5 mS at
 * ss_hot puts the second pole above 2.9 beta GBW with the 1.7 pF load
@@ -65,33 +65,34 @@ XMOSN OSN MDAC_EN2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd
 
 * Miller compensation, 1.1 pF for GBW near 20 MHz at ss_hot; the 3.3 kohm nulling
 * resistor puts the zero in the left half-plane
-XRZP X1P ZP VSS sky130_fd_pr__res_high_po w=1 l=9
+XRZP X1P ZP VSS sky130_fd_pr__res_high_po w=0.69 l=5.9
 XCCP ZP OUTP sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
-XRZN X1N ZN VSS sky130_fd_pr__res_high_po w=1 l=9
+XRZN X1N ZN VSS sky130_fd_pr__res_high_po w=0.69 l=5.9
 XCCN ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4
 
 * Outputs reset to VCM until the output stage starts, so the first-stage
 * release cannot kick the floating outputs before the sense node lets go.
 * Sized to hold the outputs against the SHA sampling kick at the start of phi2
 * at ss, 1.62 V, -40 C.
-XMRN1 OUTP MDAC_EN2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP1 OUTP MDAC_EN2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMRN2 OUTN MDAC_EN2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRP2 OUTN MDAC_EN2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN1 OUTP MDAC_HOLD2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP1 OUTP MDAC_HOLD2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMRN2 OUTN MDAC_HOLD2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRP2 OUTN MDAC_HOLD2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Common-mode sense, discharged while the OTA is cut. It is released with the
+* Common-mode sense, discharged until HOLD2. It is released with the
 * outputs, after the error amplifier has started, so the step of the error tail
 * does not couple into the floating sense node. The 0.3 pF sense caps keep the
 * release charge of the reset switch to a few mV of output common mode.
 XCMP CMS OUTP sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XCMN CMS OUTN sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XMHN CMS MDAC_EN2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMHP CMS MDAC_EN2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMHN CMS MDAC_HOLD2B VCM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMHP CMS MDAC_HOLD2 VCM VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The NMOS half of the sense reset opens last and leaves the sense node 2 to
-* 9 mV low, which the loop then has to remove from the output common mode; this
-* capacitor from EN2 puts most of that charge back.
-XCKS CMS MDAC_EN2 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+* 9 mV low, which the loop then has to remove from the output common mode. This
+* LVT dummy, gate on HOLD2 and channel on the sense node, puts most of that charge
+* back, and its channel charge follows that of the switch over corners.
+XCKS CMS MDAC_HOLD2 CMS VSS sky130_fd_pr__nfet_01v8_lvt W=1.5 L=1.2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * common-mode error amplifier against VCM, 10 uA tail cut at EN1
 XMET1 ETAILD MDAC_VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -109,15 +110,17 @@ XMDC2 EDUM MDAC_VBPC ED2S VDD sky130_fd_pr__pfet_01v8_lvt W=14 L=0.7 ad=4.06 as=
 
 * Charge compensation on the bias lines. A released current source takes gate
 * charge as its drain leaves the rail, which kicks the shared line and slows the
-* restart; these capacitors from the enables put back the opposite charge.
-XCK1 MDAC_VBN MDAC_EN1B sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
-XCK2 MDAC_VBN MDAC_EN2B sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
-XCK3 MDAC_VBP MDAC_EN2 sky130_fd_pr__cap_mim_m3_1 w=0.7 l=0.7
+* restart. These MOS capacitors, gate on the line and channel on an enable, put
+* back the opposite charge, and their channel charge follows the overdrive of
+* the sources that they compensate.
+XCK1 MDAC_EN1B MDAC_VBN MDAC_EN1B VSS sky130_fd_pr__nfet_01v8 W=2 L=2.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCK2 MDAC_EN2B MDAC_VBN MDAC_EN2B VSS sky130_fd_pr__nfet_01v8 W=2 L=3.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCK3 MDAC_EN2 MDAC_VBP MDAC_EN2 VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Control node and its twin held at MDAC_VCMREF while cut, through LVT
+* Control node and its twin held at MDAC_VCMREF until HOLD1, through LVT
 * transmission gates: a lone PMOS is nearly off at 0.83 V at ss, -40 C.
-XMH1 CTRL MDAC_EN1 MDAC_VCMREF VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHN1 CTRL MDAC_EN1B MDAC_VCMREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMH2 EDUM MDAC_EN1 MDAC_VCMREF VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHN2 EDUM MDAC_EN1B MDAC_VCMREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH1 CTRL MDAC_HOLD1 MDAC_VCMREF VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN1 CTRL MDAC_HOLD1B MDAC_VCMREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMH2 EDUM MDAC_HOLD1 MDAC_VCMREF VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN2 EDUM MDAC_HOLD1B MDAC_VCMREF VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends mdac_ota

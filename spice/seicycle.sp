@@ -33,7 +33,4 @@ XB2 Q_CODE2 VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_2
 XB1 Q_CODE1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_2
 XB0 Q_CODE0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2
 
-* wire estimate, input select across the core, 300 um
-Cw_SEL_IN SEL_IN VSS 30f
-
 .ends seicycle

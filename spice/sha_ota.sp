@@ -12,7 +12,7 @@
 XTAIL TAILD SHA_VBP TAILS VDD sky130_fd_pr__pfet_01v8 W=80 L=0.5 nf=8 ad=23.2 as=23.2 pd=164.64 ps=164.64
 XSWT TAIL SHA_EN2B TAILD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 XSST TAILS SHA_EN2B TAILR VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
-XRT VDD TAILR VSS sky130_fd_pr__res_high_po w=8 l=32
+XRT VDD TAILR VSS sky130_fd_pr__res_high_po w=5.73 l=22.56
 XCST TAILS VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * input pair, 12 fingers a side, gm 296 uS a side at ss_hot
@@ -26,24 +26,24 @@ XINN FOLDP INN TAIL TAIL sky130_fd_pr__pfet_01v8 W=120 L=0.5 nf=12 ad=34.8 as=34
 XSWAP FOLDP SHA_EN1 SINKAP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XCMP SINKAP CMGATE SINKAPS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XSSAP SINKAPS SHA_EN1 SINKAPR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XRAP SINKAPR VSS VSS sky130_fd_pr__res_high_po w=4 l=93
+XRAP SINKAPR VSS VSS sky130_fd_pr__res_high_po w=5.73 l=133.77
 XCSAP SINKAPS VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XSWAN FOLDN SHA_EN1 SINKAN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XCMN SINKAN CMGATE SINKANS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XSSAN SINKANS SHA_EN1 SINKANR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XRAN SINKANR VSS VSS sky130_fd_pr__res_high_po w=4 l=93
+XRAN SINKANR VSS VSS sky130_fd_pr__res_high_po w=5.73 l=133.77
 XCSAN SINKANS VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * sinks released with the tail, 4 units a side, half the tail current; 0.15 V degeneration
 XSWBP FOLDP SHA_EN2 SINKBP VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XSBP SINKBP SHA_VBN SINKBPS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XSSBP SINKBPS SHA_EN2 SINKBPR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XRBP SINKBPR VSS VSS sky130_fd_pr__res_high_po w=4 l=93
+XRBP SINKBPR VSS VSS sky130_fd_pr__res_high_po w=5.73 l=133.77
 XCSBP SINKBPS VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XSWBN FOLDN SHA_EN2 SINKBN VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
 XSBN SINKBN SHA_VBN SINKBNS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 XSSBN SINKBNS SHA_EN2 SINKBNR VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XRBN SINKBNR VSS VSS sky130_fd_pr__res_high_po w=4 l=93
+XRBN SINKBNR VSS VSS sky130_fd_pr__res_high_po w=5.73 l=133.77
 XCSBN SINKBNS VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 
 * NMOS cascodes, L=1 for gain; Vds margin 0.12 V at 0.6 V out, ss_hot
@@ -53,12 +53,12 @@ XNCN OUTN SHA_VBNC FOLDN VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=4 ad=11.6 as=11
 * loads, 4 units a side, 20 uA, released first; 0.05 V degeneration; Vds margin 60 mV at ss_hot
 XLP LOADPD SHA_VBP LOADPS VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XSSLP LOADPS SHA_EN1B LOADPR VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XRLP VDD LOADPR VSS sky130_fd_pr__res_high_po w=4 l=32
+XRLP VDD LOADPR VSS sky130_fd_pr__res_high_po w=5.73 l=46.38
 XCSLP LOADPS VDD sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XSWLP CASPS SHA_EN1B LOADPD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 XLN LOADND SHA_VBP LOADNS VDD sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 XSSLN LOADNS SHA_EN1B LOADNR VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XRLN VDD LOADNR VSS sky130_fd_pr__res_high_po w=4 l=32
+XRLN VDD LOADNR VSS sky130_fd_pr__res_high_po w=5.73 l=46.38
 XCSLN LOADNS VDD sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
 XSWLN CASNS SHA_EN1B LOADND VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
 
@@ -106,7 +106,14 @@ XDL2P REL RELB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.5
 
 * Equalize the floating folding and cascode nodes while cut, so no trace of the last
 * held value reaches the pair's gate charge when the next sample is taken.
+* Equalize the folding nodes with a PMOS as well: they float up to the tail level while cut,
+* where the NMOS is off at ss and -40 C.
 XEQF FOLDP PH2 FOLDN VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEQFP FOLDP PH2B FOLDN VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Hold the folding nodes at SHA_VCMREF while cut, up to EN1. Left floating they rise to the
+* tail level, and at 1.98 V the restarting sinks then kick SHA_VCMREF by 11 mV.
+XEQVP FOLDP SHA_EN1B SHA_VCMREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XEQVN FOLDN SHA_EN1B SHA_VCMREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XEQC CASPS PH2B CASNS VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * CMFB capacitors, 100 fF each

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from seicycle.measure import code_from_digits, endpoint_fit_error, missing_codes, sine_figures
-from seicycle.post import conversions
+from seicycle.post import conversions, first_codes
 from seicycle.records import RecordError, read_record, write_record
 from seicycle.waveform import window_margins
 
@@ -105,6 +105,12 @@ def test_code_from_digits(digits, code):
 def test_code_from_digits_refuses_a_bad_digit():
     with pytest.raises(ValueError):
         code_from_digits([2] + [0] * 9)
+
+
+@pytest.mark.parametrize("count", [0, 9, 11])
+def test_code_from_digits_refuses_a_wrong_count(count):
+    with pytest.raises(ValueError, match=f"ten digits, got {count}"):
+        code_from_digits([1] * count)
 
 
 # broken records
@@ -213,3 +219,30 @@ def test_results_refuse_an_unknown_table(tmp_path, capsys):
     readme = write_run(tmp_path, "| Row | Limit | Status |")
     assert main([str(tmp_path / "config.toml"), str(tmp_path), str(readme)]) == 1
     assert "table.md" in capsys.readouterr().err
+
+
+# power-up record
+def write_power_up_wave(path, codes):
+    rows = []
+    for index, code in enumerate(codes):
+        start = 1e-6 * (index + 1)
+        for time, valid in ((start, 0.0), (start + 10e-9, 1.8), (start + 500e-9, 1.8), (start + 510e-9, 0.0)):
+            bits = [1.8 * ((code >> bit) & 1) for bit in range(10)]
+            rows.append([time, 1.8, valid, *bits])
+    header = "time vdd valid " + " ".join(f"code{bit}" for bit in range(10))
+    np.savetxt(path, np.array(rows), header=header, comments="")
+
+
+def test_first_code_against_the_code_three_frames_on(tmp_path):
+    path = tmp_path / "power_up_wave.txt"
+    write_power_up_wave(path, [930, 936, 941, 938, 938])
+    first_time, first, settled = first_codes(path)
+    assert (first, settled) == (930, 938)
+    assert first_time == pytest.approx(1e-6 + 55e-9, abs=1e-9)
+
+
+def test_power_up_with_too_few_codes_fails(tmp_path):
+    path = tmp_path / "power_up_wave.txt"
+    write_power_up_wave(path, [930, 938, 938])
+    with pytest.raises(RecordError, match="3 VALID pulses, 4 expected"):
+        first_codes(path)

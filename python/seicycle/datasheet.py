@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 
 from .measure import endpoint_deviation, endpoint_fit_error, sine_figures, spectrum  # noqa: E402
 from .records import RecordError, read_record  # noqa: E402
+from .waveform import crossings, read_wave, sample  # noqa: E402
 
 CORNERS = ["tt", "ss", "ss_hot", "ff"]
 LSB_V = 1.2 / 1024
@@ -70,6 +71,42 @@ def plot_sine(spec, out, run_name):
     plt.close(figure)
 
 
+def plot_residue(spec, out, run_name):
+    # MDAC residue settling after the bias restart, worst of the eight tests
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    found = 0
+    after = np.linspace(0, 240e-9, 481)
+    for corner in CORNERS:
+        path = spec / "residue" / corner / "residue_wave.txt"
+        if not path.exists():
+            continue
+        wave = read_wave(path, ["residue", "phase2"])
+        time, residue = wave["time"], wave["residue"]
+        rises = crossings(time, wave["phase2"], wave["phase2"].max() / 2, +1)
+        # the MDAC amplifies a test in the odd cycles 3 to 17
+        amplify = [edge for edge in rises if round(edge / 500e-9 - 0.5) % 2 == 1 and edge > 1.5e-6]
+        if not amplify:
+            raise RecordError(f"{path}: no amplify phase found")
+        worst = np.zeros(after.size)
+        for edge in amplify:
+            settled = sample(time, residue, edge + after[-1])
+            worst = np.maximum(worst, np.abs(sample(time, residue, edge + after) - settled) / LSB_V)
+        axes.semilogy(1e9 * after, np.maximum(worst, 1e-3), label=corner)
+        found += 1
+    if not found:
+        raise RecordError(f"{spec / 'residue'}: no residue_wave.txt at any corner")
+    axes.axvline(200, color="grey", lw=0.8, ls="--")
+    axes.axhline(0.5, color="grey", lw=0.8, ls="--")
+    axes.set_ylim(1e-3, 1e3)
+    axes.set_xlabel("time after phi2 rises (ns)")
+    axes.set_ylabel("|residue - value at 240 ns| (LSB)")
+    axes.set_title(f"MDAC residue settling on the extracted core, worst of 8 tests ({run_name})", fontsize=8)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "residue.png")
+    plt.close(figure)
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: python -m seicycle.datasheet SIGNOFF_FOLDER OUT_FOLDER RUN_NAME", file=sys.stderr)
@@ -81,6 +118,8 @@ def main(argv):
         print(f"wrote {out / 'levels.png'}")
         plot_sine(spec, out, run_name)
         print(f"wrote {out / 'sine.png'}")
+        plot_residue(spec, out, run_name)
+        print(f"wrote {out / 'residue.png'}")
     except (RecordError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -18,6 +18,9 @@ def endpoint_fit_error(codes):
 
 def code_from_digits(digits):
     """Corrected code from the redundant digits d1 to d10, each -1, 0 or +1."""
+    digits = list(digits)
+    if len(digits) != 10:
+        raise ValueError(f"a conversion takes ten digits, got {len(digits)}")
     total = 0
     for digit in digits:
         if digit not in (-1, 0, 1):

@@ -72,6 +72,27 @@ def sine(folder):
     print(f"sfdr_db = {figures['sfdr_db']:.4g}")
 
 
+def first_codes(path, later=3):
+    """First code after power-up and the code of the same input 'later' frames on."""
+    wave = read_wave(path, ["vdd", "valid", *BITS])
+    time = wave["time"]
+    half = 0.5 * wave["vdd"][-1]
+    strobes = crossings(time, wave["valid"], half, +1) + 50e-9
+    strobes = strobes[strobes < time[-1]]
+    if strobes.size < later + 1:
+        raise RecordError(f"{path}: {strobes.size} VALID pulses, {later + 1} expected")
+    codes = sum((sample(time, wave[name], strobes) > half).astype(int) << bit for bit, name in enumerate(BITS))
+    return strobes[0], codes[0], codes[later]
+
+
+def power_up(folder):
+    first_time, first, settled = first_codes(folder / "power_up_wave.txt")
+    print(f"first_valid_us = {1e6 * first_time:.4g}")
+    print(f"first_code = {first}")
+    print(f"settled_code = {settled}")
+    print(f"first_code_error_lsb = {abs(int(first) - int(settled))}")
+
+
 def sha_track(folder):
     record = read_record(folder / "sha_track.txt", ["held"])
     figures = sine_figures(record["held"])
@@ -79,7 +100,7 @@ def sha_track(folder):
     print(f"sndr_db = {figures['sndr_db']:.4g}")
 
 
-BENCHES = {"levels": levels, "sine": sine, "sha_track": sha_track}
+BENCHES = {"levels": levels, "sine": sine, "sha_track": sha_track, "power_up": power_up}
 
 
 def main(argv):

@@ -19,9 +19,8 @@ class ResultsError(Exception):
     pass
 
 
-def row_names(config):
-    """Row names of a configuration and its includes, keyed by their about text."""
-    names = {}
+def spec_rows(config):
+    """The [[spec]] rows of a configuration and of every file that it includes."""
     paths = [Path(config)]
     while paths:
         path = paths.pop()
@@ -29,12 +28,18 @@ def row_names(config):
             data = tomllib.loads(path.read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise ResultsError(f"{path}: cannot be read ({error})") from error
-        for row in data.get("spec", []):
-            default = ["tt"] if "samples" in row else CORNERS
-            names[row.get("about", row["name"])] = (row["name"], row.get("corners", default))
+        yield from data.get("spec", [])
         if "include" in data:
             includes = data["include"] if isinstance(data["include"], list) else [data["include"]]
             paths += [Path(include) for include in includes]
+
+
+def row_names(config):
+    """Row names of a configuration and its includes, keyed by their about text."""
+    names = {}
+    for row in spec_rows(config):
+        default = ["tt"] if "samples" in row else CORNERS
+        names[row.get("about", row["name"])] = (row["name"], row.get("corners", default))
     return names
 
 
@@ -118,6 +123,13 @@ def render(table, values, run_line):
     return "\n".join(lines)
 
 
+def mark_extracted(values, core_values):
+    """Name the extracted core as the source of rows that its own sign-off judged equal."""
+    for name, entry in core_values.items():
+        if "layout" in entry["netlists"] and name in values and values[name]["corners"] == entry["corners"]:
+            values[name]["netlists"] = {"extracted"}
+
+
 def run_line(folder):
     report_path = folder / "report.json"
     try:
@@ -130,9 +142,11 @@ def run_line(folder):
     stamp = time.strftime("%Y-%m-%d", time.gmtime(report_path.stat().st_mtime))
     return (f"Written by `make results` from `signoff run signoff/seicycle.toml` (signoff {report.get('version', '?')}) on commit "
             f"{commit or 'unknown'}, {stamp}, verdict SIGNOFF {report['verdict']}. Mismatch rows give the range of "
-            "their samples or the bounds of their statistic, and Worst is the figure that was judged. Every figure "
-            "comes from the schematic with estimated wire loads, a dash marks a corner that the row does not take, "
-            "and the rows that were not measured are on the pending list.")
+            "their samples or the bounds of their statistic, and Worst is the figure that was judged. Each bench "
+            "with the MDAC core in it ran on its extracted netlist, with the other blocks' schematics and estimated "
+            "wire loads. From says extracted where the core's own sign-off (signoff/mdac_core.toml) judged the same "
+            "figures on the extracted core alone, and otherwise names the netlist kind that signoff reports. A dash marks a "
+            "corner that the row does not take, and the rows that were not measured are on the pending list.")
 
 
 def main(argv):
@@ -143,6 +157,9 @@ def main(argv):
     try:
         table = read_table(folder / "spec" / "table.md", row_names(config))
         values = read_values(folder / "spec" / "values.csv")
+        core = folder.parent / "mdac_core" / "spec" / "values.csv"
+        if core.exists():
+            mark_extracted(values, read_values(core))
         text = readme.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1:
             raise ResultsError(f"{readme}: needs one {BEGIN} and one {END}")

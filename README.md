@@ -1,6 +1,8 @@
 # seicycle
 
-seicycle is a 10-bit, 200 kS/s fully differential cyclic ADC, delivered as hard IP for SKY130 at 1.8 V. It digitizes MEMS and image-sensor readout channels. An input sample-and-hold (SHA) and one 1.5-bit MDAC recycle the residue ten times per sample, two StrongARM comparators give a redundant digit in each 2 MHz cycle, and the logic corrects the digits into the code. Each OTA's bias is cut while its own stage samples and restored in a fixed order through current-delay cells, which halves the OTAs' average current.
+seicycle is a 10-bit, 200 kS/s fully differential cyclic ADC, delivered as hard IP for SKY130 at 1.8 V. You use it to digitize MEMS and image-sensor readout channels. An input sample-and-hold (SHA) and one 1.5-bit MDAC recycle the residue ten times per sample, two StrongARM comparators give a redundant digit in each 2 MHz cycle, and the logic corrects the digits into the code.
+
+Each OTA's bias is cut while its own stage samples, and its branches restart in a fixed order through current-delay cells at the start of the stage's active phase. Nodes that would drift while cut are held at replica levels (the MDAC's first-stage outputs and common-mode control node, the SHA's common-mode feedback node and folding nodes). Every branch of the SHA OTA is cut, its 40 uA tail included. The MDAC OTA's 30 uA input tail is not cut: while the MDAC samples, it is steered into a dummy diode near the fold level, because an attempt to cut it lost the converter's function in one of 20 mismatch draws (see the design notes). Against a copy of the same core with its bias left on, the SHA OTA draws 49.1 % and the MDAC OTA 58.8 % of the always-on current at tt, 55.3 % for both (saving bench of the run in the results table).
 
 ```
  VINP/VINN ──► SHA ──── held value ────► MDAC ──── residue ───┐
@@ -14,28 +16,30 @@ seicycle is a 10-bit, 200 kS/s fully differential cyclic ADC, delivered as hard 
    IBIAS ─► bias_gen ──► switched bias   logic (sequencer, correction) ──► CODE[9:0], VALID
 ```
 
+The MDAC core (its 16 capacitor units and switch column) is drawn in Magic from the kit's generators. Every bench that contains it runs on its extracted netlist, and the other blocks are still schematics with estimated wire loads.
+
 ## Results
 
 <!-- results begin -->
-Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit 80ef140, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Every figure comes from the schematic with estimated wire loads, a dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
+Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit aff5e2d, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Each bench with the MDAC core in it ran on its extracted netlist, with the other blocks' schematics and estimated wire loads. From says extracted where the core's own sign-off (signoff/mdac_core.toml) judged the same figures on the extracted core alone, and otherwise names the netlist kind that signoff reports. A dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
 
 | Row | Limit | Worst | tt | ss | ss_hot | ff | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| levels | at most 2 | 1 LSB | 0.8 | 1 | 0 | 1 | schematic | met on the schematic |
+| levels | at most 2 | 0.8 LSB | 0.8 | 0.8 | 0 | 0 | schematic | met on the schematic |
 | sine | at least 56 | 61.36 dB | 61.36 | - | - | - | schematic | met on the schematic |
-| residue | at most 0.5 | 0.056576 LSB | 0.03917 | 0.01911 | 0.03738 | 0.05658 | schematic | met on the schematic |
-| gain | at most 0.15 | 0.033036 % | 0.0005179 to 0.03304 (20 samples) | - | - | - | schematic | met on the schematic |
-| saving | at most 80 | 55.776 % | 55.78 | - | - | - | schematic | met on the schematic |
-| supply | at most 0.7 | 0.20643 mA | 0.2064 | - | - | - | schematic | met on the schematic |
+| residue | at most 0.5 | 0.042325 LSB | 0.03021 | 0.01502 | 0.0343 | 0.04233 | extracted | met on the schematic |
+| gain | at most 0.15 | 0.037453 % | 0.0008402 to 0.03745 (20 samples) | - | - | - | schematic | met on the schematic |
+| saving | at most 80 | 55.344 % | 55.34 | - | - | - | schematic | met on the schematic |
+| supply | at most 0.7 | 0.23044 mA | 0.2304 | - | - | - | schematic | met on the schematic |
 | sndr | at least 56 | dB | not run | not run | not run | not run | none | not measured |
 | sfdr | at least 65 | dB | not run | not run | not run | not run | none | not measured |
 | sndr_stretch | at least 59 | dB | not run | not run | not run | not run | none | not measured (stretch) |
 | noise | at most 250 | uV | not run | not run | not run | not run | none | not measured (stretch) |
 | agreement | at most 1 | LSB | not run | not run | not run | not run | none | not measured |
-| sha_dm_margin | at least 60 | 84.277 deg | 84.9 | 86.25 | 86.72 | 84.28 | schematic | met on the schematic |
-| sha_cm_margin | at least 45 | 98.281 deg | 98.49 | 99.99 | 99.64 | 98.28 | schematic | met on the schematic |
-| mdac_dm_margin | at least 60 | 78.315 deg | 79.75 | 80.79 | 78.36 | 78.32 | schematic | met on the schematic |
-| mdac_cm_margin | at least 45 | 68.246 deg | 74.78 | 81.06 | 76.12 | 68.25 | schematic | met on the schematic |
+| sha_dm_margin | at least 60 | 84.191 deg | 84.82 | 86.18 | 86.64 | 84.19 | schematic | met on the schematic |
+| sha_cm_margin | at least 45 | 96.192 deg | 97.03 | 98.84 | 98.22 | 96.19 | schematic | met on the schematic |
+| mdac_dm_margin | at least 60 | 77.692 deg | 79.25 | 80.06 | 77.69 | 77.83 | schematic | met on the schematic |
+| mdac_cm_margin | at least 45 | 68.188 deg | 74.46 | 80.59 | 75.67 | 68.19 | schematic | met on the schematic |
 | logic_failures | at most 0 |  | not run | - | - | - | none | not measured |
 | logic_checks | at least 1024 |  | not run | - | - | - | none | not measured |
 | reset_unknowns | at most 0 |  | not run | - | - | - | none | not measured |
@@ -43,14 +47,14 @@ Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c
 | hold_slack | at least 0 | ns | not run | - | - | - | none | not measured |
 | route_violations | at most 0 |  | not run | - | - | - | none | not measured |
 | derate | at least 5 | % | not run | - | - | - | none | not measured |
-| sha_error | at most 0.06 | 0.0294 % | 0.0208 | 0.01908 | 0.02925 | 0.0294 | schematic | met on the schematic |
-| sha_track_sfdr | at least 72 | 96.68 dB | 111.3 | 101.6 | 96.68 | 111 | schematic | met on the schematic |
-| restart_sha | at most 30 | 23.079 ns | 18.89 | 22.02 | 23.08 | 21.88 | schematic | met on the schematic |
-| restart_mdac | at most 30 | 38.244 ns | 27.73 | 27.04 | 30.53 | 38.24 | schematic | missed on the schematic |
-| sel_margin | at least 1 | 4.707 ns | 5.918 | 7.334 | 7.379 | 4.707 | schematic | met on the schematic |
-| digit_margin | at least 1 | 3.702 ns | 4.534 | 5.251 | 5.348 | 3.702 | schematic | met on the schematic |
+| sha_error | at most 0.06 | 0.032517 % | 0.02043 | 0.01837 | 0.028 | 0.03252 | schematic | met on the schematic |
+| sha_track_sfdr | at least 72 | 97.75 dB | 111.5 | 102.2 | 97.75 | 105.4 | schematic | met on the schematic |
+| restart_sha | at most 30 | 27.67 ns | 27.67 | 22.85 | 24.07 | 20.84 | schematic | met on the schematic |
+| restart_mdac | at most 30 | 42.5 ns | 31.25 | 29.7 | 42.5 | 29.24 | schematic | missed on the schematic |
+| sel_margin | at least 1 | 4.725 ns | 5.919 | 7.248 | 7.361 | 4.725 | schematic | met on the schematic |
+| digit_margin | at least 1 | 3.658 ns | 4.463 | 5.347 | 5.37 | 3.658 | schematic | met on the schematic |
 | decode | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | met on the schematic |
-| loop_offset | at least -20, at most 20 | 29.972 mV | -27.58 to 29.97 (3sigma of 20 samples) | - | - | - | schematic | missed on the schematic |
+| loop_offset | at least -20, at most 20 | -27.604 mV | -27.6 to 19.55 (3sigma of 20 samples) | - | - | - | schematic | missed on the schematic |
 | comparator_offset | at least -40, at most 40 | -25.527 mV | -25.53 to 23.88 (3sigma of 20 samples) | - | - | - | schematic | met on the schematic |
 | comparator_delay | at most 1.5 | 0.865 ns | 0.5374 | 0.865 | 0.7632 | 0.4206 | schematic | met on the schematic |
 | clock_gap | at least 2 | 3.53 ns | 4.341 | 5.346 | 5.32 | 3.53 | schematic | met on the schematic |
@@ -58,29 +62,40 @@ Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c
 | clock_early | at least 1.5 | 1.7518 ns | 2.137 | 2.574 | 2.591 | 1.752 | schematic | met on the schematic |
 | clock_early_max | at most 3 | 2.686 ns | 2.146 | 2.594 | 2.686 | 1.768 | schematic | met on the schematic |
 | ckcmp_lead | at least 0.5 | 0.969 ns | 1.173 | 1.457 | 1.53 | 0.969 | schematic | met on the schematic |
+| saving_sha | at most 80 | 49.069 % | 49.07 | - | - | - | schematic | met on the schematic |
+| saving_mdac | at most 80 | 58.799 % | 58.8 | - | - | - | schematic | met on the schematic |
+| power_up | at most 2 | 0 LSB | 0 | 0 | 0 | 0 | schematic | met on the schematic |
+| coupling | at most 0.25 | 0 fF | 0 | 0 | 0 | 0 | configured | met |
 <!-- results end -->
 
-The noise row has no figure in this run: its bench stopped on its own check that the integrated noise has converged (the top decade held 2.45 % of one term against 2 %). The design notes give the single-bench estimates.
+The stretch row noise has no figure in this run: on the extracted core the noise bench cannot name the MDAC core's switches, so it gives no estimate (the pending list holds it). The last estimate, on the schematic core, was 278.6 uV at tt. restart_mdac and loop_offset are missed and pending with their recorded attempts; the crossing table in the design notes lists where the restart rows miss beyond the locked corners.
 
 ## Use
 
+You need these tools on the machine: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK under `PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, with its reason.
+
 ```
+make test                              # the measurement tests, make mc, then signoff run on each configuration in signoff/
 make sim CORNER=ss VDD=1.62 TEMP=-40   # the 16-level whole-converter bench at one point; prints the codes
-make test                              # the measurement tests, then signoff run on each configuration in signoff/
+make mc SEED=1                         # three mismatch samples of the MDAC gain and comparator offset benches, each printed
+make layout                            # the MDAC core's GDS from layout/mdac_core.tcl
+make extract                           # DRC, LVS and the residue row on the extracted MDAC core
+make crossings                         # each block's shortest bench at the crossings of the ranges (outside CI)
+make results                           # the table above, from the last signoff run
+make datasheet                         # the curves of the datasheet and the layout picture
 ```
 
-`make test` took 1244 s on 8 cores in a fresh clone of commit 80ef140 (CI aims at 30 minutes). `make mc SEED=1` runs one mismatch sample of the MDAC gain and comparator offset benches. After a `signoff run`, `make results` writes the table above and `make datasheet` plots the curves of doc/datasheet.rst from it. Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim.
-
-The project needs these tools on the machine: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, with its reason.
+`make test` took 1695 s on 8 cores in a fresh clone of commit aff5e2d with an empty HOME, run by `.ci/run` (CI aims at 30 minutes). Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim. You can change the mismatch run with `SAMPLES=N` (two or more).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a file: the leaves and the parents that wire them |
+| `layout/` | the Magic Tcl script of the MDAC core and its plotting script |
 | `rtl/` | the sequencer and digit correction in SystemVerilog, and the d_cosim wrapper |
-| `benches/` | ngspice decks, one for each row of the specification and of the project |
-| `python/seicycle/` | measurement code run after the whole-converter benches |
-| `tests/` | measurement tests; `tests/cases/` holds generated inputs with their generator |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `benches/` | ngspice decks, one for each row of the specification and of the project, and the fixtures they share |
+| `python/seicycle/` | measurement code run after the benches |
+| `tests/` | measurement tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
+| `signoff/` | the locked limits, the project's configurations and the pending list |
 | `doc/` | design notes, the design review table and the datasheet |

@@ -200,6 +200,10 @@ LE_CM e_cm e_cms 1e12
 .nodeset v(b_vholdp)={0.9*(stage == 2)} v(b_vholdn)={0.9*(stage == 2)}
 .nodeset v(c_resp)={0.9*(stage == 3)} v(c_resn)={0.9*(stage == 3)}
 .nodeset v(d_outp)={0.9*(stage == 4)} v(d_outn)={0.9*(stage == 4)}
+* Start the SHA OTA copy's reference and CMFB node near their level (0.84 V at tt) too:
+* from 0 V the solver settles on a false point with SHA_VCMREF at -0.8 V, which the
+* folding-node hold devices reach.
+.nodeset v(d_sha_vcmref)={0.85*(stage == 4)} v(d_cmfb)={0.85*(stage == 4)}
 .nodeset v(e_outp)={0.9*(stage == 5)} v(e_outn)={0.9*(stage == 5)}
 
 * copy p: one poly resistor, driven by a current with no DC part
@@ -226,7 +230,6 @@ let switch_error = -1
 let poly_noise_ratio = -1
 let sha_sample_power = -1
 let hold_phase_power = -1
-let mdac_sample_power = 0
 let amplify_phase_power = -1
 let residue_sample_power = 0
 let top_a = 100
@@ -287,21 +290,11 @@ op
 let const.balance_b = abs(v(b_vholdp) - v(b_vholdn))
 let const.level_b = abs(0.5*(v(b_vholdp) + v(b_vholdn)) - v(b_vcm))
 
-* The MDAC's own sampling switches form its sampling term, the rest is the hold term.
+* The MDAC core runs from its extracted netlist, whose devices carry no schematic
+* names, so the phase is one term: the SHA's hold noise and the MDAC's own sampling
+* noise, both as the MDAC samples them.
 noise v(b_q) vb_probe dec 20 1 10t 1
 let const.hold_phase_power = onoise_total
-foreach dev xmnsp.$nlvt xmnfp.$nlvt xmnsn.$nlvt xmnfn.$nlvt xmpsp.$plvt xmpfp.$plvt xmpsn.$plvt xmpfn.$plvt xmbp.$nstd xmbn.$nstd
-  let const.part = -1
-  let const.part = onoise_total.m.xbm.xcore.{$dev}
-  if part = -1
-    let const.missing = missing + 1
-  else
-    let const.mdac_sample_power = mdac_sample_power + part
-    if part <= 0
-      let const.negative = negative + 1
-    end
-  end
-end
 foreach dev xfpn.$nlvt xfnn.$nlvt xfpp.$plvt xfnp.$plvt
   let const.part = -1
   let const.part = onoise_total.m.xb.xcore.{$dev}
@@ -337,17 +330,6 @@ foreach dev xrspn.$nlvt xrsnn.$nlvt xrspp.$plvt xrsnp.$plvt xbtp.$nstd xbtn.$nst
     let const.missing = missing + 1
   else
     let const.residue_sample_power = residue_sample_power + part
-    if part <= 0
-      let const.negative = negative + 1
-    end
-  end
-end
-foreach dev xmnop.$nlvt xmnon.$nlvt xmnzp.$nlvt xmnzn.$nlvt xmpop.$plvt xmpon.$plvt xmpzp.$plvt xmpzn.$plvt
-  let const.part = -1
-  let const.part = onoise_total.m.xc.xcore.{$dev}
-  if part = -1
-    let const.missing = missing + 1
-  else
     if part <= 0
       let const.negative = negative + 1
     end
@@ -443,7 +425,7 @@ if negative > 0
   echo "switch check failed, $&negative switches give negative noise"
   let failures = failures + 1
 end
-if sha_sample_power <= 0 | hold_phase_power <= mdac_sample_power | amplify_phase_power <= residue_sample_power
+if sha_sample_power <= 0 | hold_phase_power <= 0 | amplify_phase_power <= residue_sample_power
   echo "noise run failed, a phase gave no noise"
   let failures = failures + 1
 end
@@ -454,15 +436,13 @@ end
 
 * input-referred terms of the first cycle; the amplify term is halved to the MDAC input
 let sha_sample_uv = 1e6*sqrt(sha_sample_power)
-let sha_hold_uv = 1e6*sqrt(abs(hold_phase_power - mdac_sample_power))
-let mdac_sample_uv = 1e6*sqrt(mdac_sample_power)
+let hold_phase_uv = 1e6*sqrt(hold_phase_power)
 let mdac_amp_uv = 0.5e6*sqrt(abs(amplify_phase_power - residue_sample_power))
 
 * Cycles 2 to 10 add a third of the first cycle's power.
-let input_estimate_uv = sqrt(4/3*(sha_sample_uv^2 + sha_hold_uv^2 + mdac_sample_uv^2 + mdac_amp_uv^2))
+let input_estimate_uv = sqrt(4/3*(sha_sample_uv^2 + hold_phase_uv^2 + mdac_amp_uv^2))
 echo "sha_sample_uv = $&sha_sample_uv"
-echo "sha_hold_uv = $&sha_hold_uv"
-echo "mdac_sample_uv = $&mdac_sample_uv"
+echo "hold_phase_uv = $&hold_phase_uv"
 echo "mdac_amp_uv = $&mdac_amp_uv"
 echo "gamma_sha = $&gamma_sha"
 echo "gamma_mdac = $&gamma_mdac"

@@ -566,68 +566,74 @@ ngspice has no periodic noise analysis. The noise bench therefore runs .noise on
 a copy of each phase configuration, with its switches held at that phase's
 levels: the SHA sampling VIN, the SHA holding into the MDAC's sampling
 capacitors, and the MDAC amplifying into the SHA's sampling load. Each output is
-integrated from 1 Hz to 10 THz and referred to the input. The four first-cycle
-terms add in power, and cycles 2 to 10 add a third of that, so the estimate is
-the square root of 4/3 of the sum. The figures come from ``signoff sim
-signoff/seicycle.toml noise --corner C`` (uV rms, input-referred):
+integrated from 1 Hz to 10 THz and referred to the input. The hold phase is one
+term, the SHA's hold noise and the MDAC's own sampling noise as the MDAC samples
+them: the MDAC core runs from its extracted netlist, whose devices carry no
+schematic names, so its switches cannot be summed one by one. The three
+first-cycle terms add in power, and cycles 2 to 10 add a third of that, so the
+estimate is the square root of 4/3 of the sum. The figures come from ``signoff
+sim signoff/seicycle.toml noise --corner C`` on commit 183defa, with the
+extracted MDAC core (uV rms, input-referred; an estimate from .noise):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - SHA sampling
-     - SHA hold
-     - MDAC sampling
+     - Hold phase
      - MDAC amplify
      - gamma SHA
      - gamma MDAC
      - Estimate
    * - tt
-     - 84.6
-     - 213.2
-     - 55.8
-     - 177.2
-     - 5.74
-     - 5.29
-     - 340.8
+     - 85.9
+     - 120.4
+     - 188.3
+     - 1.73
+     - 4.61
+     - 276.5
    * - ss
-     - 70.4
-     - 173.0
-     - 46.9
-     - 147.2
-     - 5.23
-     - 4.74
-     - 279.9
+     - 71.3
+     - 93.2
+     - 153.8
+     - 1.63
+     - 4.19
+     - 223.3
    * - ss_hot
-     - 87.4
-     - 206.8
-     - 61.3
-     - 175.7
-     - 6.01
-     - 5.41
-     - 336.7
+     - 88.6
+     - 116.9
+     - 185.7
+     - 1.72
+     - 4.70
+     - 273.3
    * - ff
-     - 98.4
-     - 244.1
-     - 65.2
-     - 203.2
-     - 5.94
-     - 5.64
-     - 391.3
+     - 99.8
+     - 144.8
+     - 219.8
+     - 1.91
+     - 4.80
+     - 325.1
 
-The estimate misses the 250 uV stretch row at every corner. The OTAs' excess
-noise factor is about 5.5, not the 1.5 that the budget assumed. In sha_ota the
-current sinks (XCMP, XCMN, XSBP, XSBN) give 73 % of the hold noise, because at tt
-each has a gm of 379 uS (gm/Id 19 at L = 0.5 um) against 306 uS for each input
-device. In mdac_ota the fold sinks (XMF1, XMF4, XML1, XML3) give 70 % of the
-amplify noise, with twice the input pair's gm. Flicker noise, integrated from
-1 Hz, is about a third of both OTA terms. To meet the row, you need sinks with a
-much lower gm/Id (longer channels or source degeneration) and more flicker area.
+The estimate misses the 250 uV stretch row at tt, ss_hot and ff and meets it at
+ss; the row gates nothing, and the pending list notes the miss. The MDAC OTA's
+excess noise factor is about 4.6, against the 1.5 that the budget assumed; its
+fold sinks give most of the amplify term. The SHA's fell from 5.7 to 1.7 when its
+sinks were degenerated.
+
+An earlier table, on the schematic core before the sinks were degenerated, gave
+340.8, 279.9, 336.7 and 391.3 uV (tt, ss, ss_hot, ff). Then the OTAs' excess
+noise factor was about 5.5: in sha_ota the current sinks (XCMP, XCMN, XSBP,
+XSBN) gave 73 % of the hold noise, because at tt each had a gm of 379 uS (gm/Id
+19 at L = 0.5 um) against 306 uS for each input device, and in mdac_ota the fold
+sinks (XMF1, XMF4, XML1, XML3) gave 70 % of the amplify noise, with twice the
+input pair's gm. Flicker noise, integrated from 1 Hz, was about a third of both
+OTA terms. To meet the row, you need MDAC sinks with a much lower gm/Id (longer
+channels or source degeneration) and more flicker area.
 
 The bench checks itself. A kit poly resistor makes 1.000 of 4kTR at every corner
-(``noise.poly_noise_ratio``), and no switch gives negative noise. The top decade
-holds less than 2 % of each integral (1.3 to 1.7 % measured), and every operating
-point sits near VCM and balanced. Failures met:
+(``noise.poly_noise_ratio``), and no SHA switch gives negative noise. The top decade
+holds less than 2 % of each integral (0.75 to 1.02 % in the runs above), and
+every operating point sits near VCM and balanced. Failures met:
 
 * With all copies powered at once, the operating point did not converge. Now only
   the copy selected by a parameter is powered, and the control block steps it
@@ -649,6 +655,14 @@ point sits near VCM and balanced. Failures met:
   SHA sampling term, and the bench stopped on its own check. The band now runs
   to 10 THz, where the top decade holds 1.04 % and the estimate at tt is 278.6 uV
   (``signoff sim signoff/seicycle.toml noise --corner tt``).
+* On the extracted MDAC core the bench gave no figure, since it named the MDAC
+  core's sampling switches to split the hold phase, and the extracted devices
+  carry no schematic names. The hold phase is now one term.
+* The SHA OTA's open-loop copy (the excess noise factor of the SHA) settled on a
+  false operating point with SHA_VCMREF at -0.8 V, where the folding-node hold
+  devices conduct, and its outputs 0.67 V off VCM. A ``.nodeset`` of that copy's
+  reference and CMFB node near 0.85 V gives the right point (SHA_VCMREF 0.84 V at
+  tt).
 
 Whole converter
 ~~~~~~~~~~~~~~~

@@ -33,7 +33,7 @@ Serious findings
      - Counting the OTA's excess noise factor, input noise reaches 206 uV at 27 C and 225 uV at 85 C, so the 59 dB stretch row has almost no margin.
      - The excess noise factor of each OTA is taken from .noise.
      - ``noise.input_estimate_uv`` (stretch); model SNDR rows.
-     - No figure: at tt the noise bench printed 277 uV with gamma 1.73 (SHA) and 4.61 (MDAC), but failed its own band check, 2.45 % of the SHA sampling term in the top decade against 2 % (signoff run on commit 108b169). Stretch, so it gates nothing.
+     - Missed (stretch, gates nothing): 276.5 uV at tt, 223.3 at ss, 273.3 at ss_hot and 325.1 uV at ff, estimates from .noise with the extracted MDAC core (signoff sim on commit 183defa). The SHA's excess noise factor is 1.7, the MDAC's 4.6; the MDAC OTA's fold sinks give most of the amplify term.
    * - R4
      - A standard transmission gate passing 0.9 V at ss, 1.62 V, -40 C is about 1 Mohm. The residue is then 15.7 LSB off and the input switch gives 49 dB SFDR at 81 kHz.
      - LVT transmission gates for every switch near 0.9 V, sized at ss cold.
@@ -183,7 +183,7 @@ schematic. Cases D1 to D10 are its findings, at tt unless a corner is named.
      - The noise bench stopped on its own band check (2.45 % against 2 %).
      - The band runs to 10 THz; the top decade's share then passes the check, and the estimate is printed at every corner, labelled as an estimate from .noise.
      - ``noise.input_estimate_uv`` (stretch row ``noise``).
-     - The band check passes (top decade 0.75 to 1.02 %). On the extracted core the bench cannot name the MDAC core's switches and gives no estimate, which the pending list holds. The last estimate, on the schematic core, is 278.6 uV at tt.
+     - Met: the band check passes (top decade 0.75 to 1.02 %) and the estimate is printed at every corner: 276.5 uV at tt, 223.3 at ss, 273.3 at ss_hot and 325.1 uV at ff (signoff sim on commit 183defa, extracted MDAC core). On the extracted core the hold phase is one term, since the extracted devices carry no schematic names.
    * - D9
      - lesser
      - A digit list of the wrong length gave a code without complaint.

@@ -8,6 +8,13 @@ line names the whole ``signoff run``, and you find the command that made each
 figure next to it. For each block you also find how it was sized and every
 failure met on the way, with its cause and fix.
 
+Some runs below name commits (fce1c6c, e8c2705, 3daa549, bcc090c, d08436a,
+f019773, 98e614f, 746eb26, aff5e2d) of a line of work whose history was not kept:
+its final content was committed as one change, commit 1449e48, so those commits
+are not in the repository's history. A figure that names one of them was made on
+that commit's content, which was then changed further; the figures that describe
+the design as it stands name commits that you can check out.
+
 How the figures are made
 ------------------------
 

@@ -353,13 +353,14 @@ always-on copy, whose phases still run, had its folding nodes pulled toward
 SHA_VCMREF in every sampling phase, and its SHA OTA drew 71.2 uA in place of
 80 uA, so the hold now takes the OTA's own enable and is off in an OTA biased
 always on (attempt 8, kept). The restart is then met at every
-locked corner and at ss_1v98_cold. At R low and 1.62 V the CMFB node still
-settles 41 to 52 ns after PH1 rises, longer than before the attempts, and at ff
-with R and C high, where the larger drop leaves the tail too little headroom, the
-restart takes 59.6 ns against 20.9 ns before (crossing table below). Those
-crossings stay on the pending list with their figures. The next step is a hold
-level for the CMFB node that follows the tail's triode current at R low, in
-place of a single sink unit.
+locked corner and at ss_1v98_cold. In the crossing table below (commit 1449e48)
+only the CMFB sinks are late, every other branch being within 1 % by 13 to 24 ns:
+the restart takes 53.5 to 66.9 ns at R and C low, 66.7 ns at ff with R and C high,
+where the larger drop leaves the tail too little headroom, and 56.2 and 32.2 ns at
+ff and 1.62 V. Against attempt 7, holding the folding nodes until EN1 costs the
+ff and 1.62 V points 15 and 9 ns. Those crossings stay on the pending list with
+their figures. The next step is a hold level for the CMFB node that follows the
+tail's triode current at R low, in place of a single sink unit.
 
 MDAC
 ~~~~
@@ -456,7 +457,9 @@ only the offset bench's mismatch draws showed the failure.
 
 With the steering restored, the gain bench's 20 mismatch samples at ss_hot give
 0.0020 to 0.037 % against the 0.15 % limit (``signoff sim signoff/seicycle.toml
-gain --corner ss_hot --samples 20`` on commit f019773). The three offset samples
+gain --corner ss_hot --samples 20`` on commit f019773). On the design as it
+stands, the same command gives 0.0015 to 0.041 % (commit 0931987, whose MDAC,
+SHA and gain bench are those of commit 1449e48). The three offset samples
 that failed with the tail cut give -13.7 to +21.2 mV again, and the restart at tt
 takes 30.3 ns, so the pending restart_mdac row now also misses at tt by 0.3 ns.
 
@@ -721,7 +724,7 @@ the restart rows miss.
 
 .. crossings begin
 
-Made by ``make crossings`` on commit bcc090c, 2026-12-23. Each block's bench ran once at each point with signoff sim (the MDAC core from its extracted netlist, the other blocks from their schematics), and a figure that missed its row is marked with signoff's verdict. A dash marks a point at which the bench did not run.
+Made by ``make crossings`` on commit 1449e48, 2026-12-23. Each block's bench ran once at each point with signoff sim (the MDAC core from its extracted netlist, the other blocks from their schematics), and a figure that missed its row is marked with signoff's verdict. A dash marks a point at which the bench did not run.
 
 Points:
 
@@ -828,12 +831,12 @@ Points:
    * - sha
      - sha_error
      - at most 0.06
-     - 0.013667 %
-     - 0.024433 %
-     - 0.037617 %
-     - 0.031917 %
-     - 0.05425 %
-     - 0.027583 %
+     - 0.013733 %
+     - 0.0246 %
+     - 0.037717 %
+     - 0.031983 %
+     - 0.054817 %
+     - 0.043067 %
      - -
      - -
    * - sha_ota
@@ -861,23 +864,23 @@ Points:
    * - bias_gen (SHA)
      - restart_sha
      - at most 30
-     - 21.766 ns
-     - 41.482 ns (missed on the schematic)
-     - 23.216 ns
-     - 51.998 ns (missed on the schematic)
-     - 49.968 ns (missed on the schematic)
-     - 59.574 ns (missed on the schematic)
+     - 20.83 ns
+     - 56.229 ns (missed on the schematic)
+     - 32.247 ns (missed on the schematic)
+     - 66.877 ns (missed on the schematic)
+     - 53.533 ns (missed on the schematic)
+     - 66.733 ns (missed on the schematic)
      - -
      - -
    * - mdac
      - residue
      - at most 0.5
-     - 0.045739 LSB
-     - 0.039339 LSB
-     - 0.075264 LSB
-     - 0.027733 LSB
-     - 0.055211 LSB
-     - 0.061952 LSB
+     - 0.040619 LSB
+     - 0.037376 LSB
+     - 0.068949 LSB
+     - 0.024149 LSB
+     - 0.057856 LSB
+     - 0.066731 LSB
      - -
      - -
    * - mdac_ota
@@ -905,12 +908,12 @@ Points:
    * - bias_gen (MDAC)
      - restart_mdac
      - at most 30
-     - 35.479 ns (missed on the schematic)
-     - 27.746 ns
-     - 31.704 ns (missed on the schematic)
-     - 28.83 ns
-     - 31.866 ns (missed on the schematic)
-     - 43.546 ns (missed on the schematic)
+     - 34.219 ns (missed on the schematic)
+     - 27.042 ns
+     - 31.279 ns (missed on the schematic)
+     - 29.036 ns
+     - 31.916 ns (missed on the schematic)
+     - 43.292 ns (missed on the schematic)
      - -
      - -
 

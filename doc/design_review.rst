@@ -147,7 +147,7 @@ schematic. Cases D1 to D10 are its findings, at tt unless a corner is named.
      - The crossings were never run, and VCMI_SHA read 0.902 V at ff unchecked.
      - ``make crossings`` runs each block's shortest bench at the crossings of the ranges; ``sha`` prints ``sha.vcmi_sha_v``.
      - The crossing table in the design notes.
-     - Run: the crossing table is in the design notes (commit 746eb26), and only the restart rows miss there; it is to be rerun on the kept SHA, as the pending list says. VCMI_SHA reads 0.24 V (ss) to 0.87 V (ff) in the CI run of commit aff5e2d, and the SHA error row is met at every corner.
+     - Run: the crossing table is in the design notes (``make crossings`` on commit 1449e48). Only the restart rows miss there, restart_sha at five points (32.2 to 66.9 ns, the CMFB sinks settling last) and restart_mdac at four (31.3 to 43.3 ns), and the pending list holds them with their figures. VCMI_SHA reads 0.24 V (ss) to 0.87 V (ff) in the CI run of commit aff5e2d, and the SHA error row is met at every corner.
    * - D3
      - serious
      - The MDAC OTA's tail was never cut: 28.65 uA, 20 % of its 144.2 uA active current, flowed into a dummy diode while the MDAC sampled, so the MDAC alone saved only to 59.3 % of always on.

@@ -173,7 +173,10 @@ blocks are schematics with estimated wire loads.
 
 The input-referred noise is an estimate from .noise of each phase
 configuration, because ngspice has no periodic noise analysis and its devices
-are silent in transient (row ``noise``, stretch).
+are silent in transient (row ``noise``, stretch). In the sign-off run of commit
+c487bda, with the extracted MDAC core, it is 276.5 uV rms at tt and 223.3 to
+325.1 uV across the four corners, above the 250 uV stretch goal at tt, ss_hot
+and ff.
 
 .. figure:: figures/residue.png
 

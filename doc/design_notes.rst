@@ -922,8 +922,8 @@ Points:
 Whole sign-off run
 ------------------
 
-The ``signoff run`` of commit aff5e2d was made by ``.ci/run`` (``make test``) in a
-fresh clone with an empty HOME, on 8 cores in 1695 s. The MDAC core's own
+The ``signoff run`` of commit c487bda was made by ``.ci/run`` (``make test``) in a
+fresh clone with an empty HOME, on 8 cores in 1671 s. The MDAC core's own
 sign-off passed (DRC, LVS, the residue row at every corner and the layout fault),
 and the converter's run ended SIGNOFF OPEN with every failure on the pending list.
 Its figures are in the results table of the project overview. Beyond the single
@@ -940,10 +940,16 @@ benches above it showed the following:
   55.3 % of their always-on copy (SHA 49.1 %, MDAC 58.8 %).
 * The power-up bench gives its first VALID code at 21.6 to 22.1 us, equal to the
   code three frames later at every corner.
-* The noise bench gave no figure on the extracted core, since it names the MDAC
-  core's switches, which the extracted netlist does not have.
+* The noise estimate is 276.5, 223.3, 273.3 and 325.1 uV (tt, ss, ss_hot, ff),
+  an estimate from .noise with the extracted MDAC core; the stretch row is
+  missed at three corners and gates nothing.
 
-The run before it:
+Every figure above equals that of the run of commit aff5e2d (1695 s), the last
+of the line of work whose history was not kept, except the noise row, which had
+no figure there: the noise bench then named the MDAC core's switches, which the
+extracted netlist does not have.
+
+The run before those:
 
 
 The ``signoff run`` of commit 108b169 was made by ``make test`` in a fresh clone

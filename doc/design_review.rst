@@ -33,7 +33,7 @@ Serious findings
      - Counting the OTA's excess noise factor, input noise reaches 206 uV at 27 C and 225 uV at 85 C, so the 59 dB stretch row has almost no margin.
      - The excess noise factor of each OTA is taken from .noise.
      - ``noise.input_estimate_uv`` (stretch); model SNDR rows.
-     - Missed (stretch, gates nothing): 276.5 uV at tt, 223.3 at ss, 273.3 at ss_hot and 325.1 uV at ff, estimates from .noise with the extracted MDAC core (signoff sim on commit 183defa). The SHA's excess noise factor is 1.7, the MDAC's 4.6; the MDAC OTA's fold sinks give most of the amplify term.
+     - Missed (stretch, gates nothing): 276.5 uV at tt, 223.3 at ss, 273.3 at ss_hot and 325.1 uV at ff, estimates from .noise with the extracted MDAC core (CI run of commit c487bda). The SHA's excess noise factor is 1.7, the MDAC's 4.6; the MDAC OTA's fold sinks give most of the amplify term.
    * - R4
      - A standard transmission gate passing 0.9 V at ss, 1.62 V, -40 C is about 1 Mohm. The residue is then 15.7 LSB off and the input switch gives 49 dB SFDR at 81 kHz.
      - LVT transmission gates for every switch near 0.9 V, sized at ss cold.
@@ -73,7 +73,7 @@ Serious findings
      - At full-scale inputs the residue equals the reference for any Cs/Cf ratio, so a residue bench driven only there cannot see a ratio error. A 2 fF layout parasitic across each 500 fF Cs gives 1.5 LSB of error just above the 0.15 V threshold, and 0.2 % of gain error.
      - The residue bench also applies inputs just inside and just outside both thresholds with the matching digit, and reports the worst error over all of them.
      - ``residue.error_lsb`` with ``residue.error_threshold_lsb`` beside it; on the extracted core once it is drawn.
-     - On the extracted core: 0.030 LSB worst near the thresholds and 0.042 LSB at full scale, both at ff, in the CI run of commit aff5e2d and in the core's own sign-off (signoff/mdac_core.toml) of the same run.
+     - On the extracted core: 0.030 LSB worst near the thresholds and 0.042 LSB at full scale, both at ff, in the CI run of commit c487bda and in the core's own sign-off (signoff/mdac_core.toml) of the same run.
 
 Lesser findings
 ---------------
@@ -141,49 +141,49 @@ schematic. Cases D1 to D10 are its findings, at tt unless a corner is named.
      - Devices that the kit's Magic generators cannot draw: MIM capacitors of 0.7 to 1.8 um (XCK1 to XCK3 and XCKS in mdac_ota, XSHA_CD2 in bias_gen) and of 44.6 um (five in bias_gen), and res_high_po at widths of 8, 4, 2 and 1 um (sha_ota, bias_gen).
      - Every resistor is at a kit width (5.73, 2.85, 1.41 or 0.69 um) with its length rescaled to the same resistance at tt. Each 44.6 um capacitor is four 22.2 um units on repeated instance lines. XSHA_CD2 is a 2 um unit (10 fF). The charge-return capacitors XCK1 to XCK3 and XCKS are MOS capacitors of the same charge, whose channel charge also tracks the switches that they compensate.
      - A scan of every device line of spice/ against the kit's ranges finds none outside them; restart, offset, loop and residue benches rerun.
-     - Met: no device outside the kit's ranges. The restart, offset, loop and residue rows were rerun in the CI run of commit aff5e2d. Every row that was met stays met except restart_mdac at tt, which now takes 31.3 ns against 27.7 ns before; that row was already missed at ss_hot and ff and stays pending, as does loop_offset.
+     - Met: no device outside the kit's ranges. The restart, offset, loop and residue rows were rerun in the CI run of commit c487bda. Every row that was met stays met except restart_mdac at tt, which now takes 31.3 ns against 27.7 ns before; that row was already missed at ss_hot and ff and stays pending, as does loop_offset.
    * - D2
      - serious
      - The crossings were never run, and VCMI_SHA read 0.902 V at ff unchecked.
      - ``make crossings`` runs each block's shortest bench at the crossings of the ranges; ``sha`` prints ``sha.vcmi_sha_v``.
      - The crossing table in the design notes.
-     - Run: the crossing table is in the design notes (``make crossings`` on commit 1449e48). Only the restart rows miss there, restart_sha at five points (32.2 to 66.9 ns, the CMFB sinks settling last) and restart_mdac at four (31.3 to 43.3 ns), and the pending list holds them with their figures. VCMI_SHA reads 0.24 V (ss) to 0.87 V (ff) in the CI run of commit aff5e2d, and the SHA error row is met at every corner.
+     - Run: the crossing table is in the design notes (``make crossings`` on commit 1449e48). Only the restart rows miss there, restart_sha at five points (32.2 to 66.9 ns, the CMFB sinks settling last) and restart_mdac at four (31.3 to 43.3 ns), and the pending list holds them with their figures. VCMI_SHA reads 0.24 V (ss) to 0.87 V (ff) in the CI run of commit c487bda, and the SHA error row is met at every corner.
    * - D3
      - serious
      - The MDAC OTA's tail was never cut: 28.65 uA, 20 % of its 144.2 uA active current, flowed into a dummy diode while the MDAC sampled, so the MDAC alone saved only to 59.3 % of always on.
      - One attempt, recorded in the design notes: a series switch cut the tail while PH1 was high, with the pair's common source held at a replica level until EN1. It gave 49.1 % for the MDAC, but in one of the offset bench's 20 mismatch draws the MDAC no longer regulated after its restart, so the steering into the dummy diode was kept. README and datasheet give the tail current (30 uA) and each OTA's figure.
      - ``saving.sha_pct``, ``saving.mdac_pct`` and ``saving.ratio_pct`` (project rows ``saving_sha``, ``saving_mdac``); ``restart_mdac.time_ns``; ``residue.error_lsb``.
-     - Steering kept after one attempt. In the CI run of commit aff5e2d the SHA OTA draws 49.1 % and the MDAC OTA 58.8 % of its always-on copy, 55.3 % for both (limit 80 %).
+     - Steering kept after one attempt. In the CI run of commit c487bda the SHA OTA draws 49.1 % and the MDAC OTA 58.8 % of its always-on copy, 55.3 % for both (limit 80 %).
    * - D4
      - lesser
      - ``supply`` counted VDD only; IBIAS (10 uA) and the reference currents (13.7 uA) were left out.
      - ``supply.current_ma`` is the sum of the VDD, IBIAS, VREFP, VCM and VREFN currents, each printed beside it.
      - ``supply.current_ma`` with ``supply.vdd_ma``, ``supply.ibias_ma``, ``supply.vrefp_ma``, ``supply.vcm_ma``, ``supply.vrefn_ma``.
-     - Met: 0.230 mA in the CI run of commit aff5e2d (VDD 0.207, IBIAS 0.010, VREFP 0.0067, VCM 0.0002, VREFN 0.0067 mA).
+     - Met: 0.230 mA in the CI run of commit c487bda (VDD 0.207, IBIAS 0.010, VREFP 0.0067, VCM 0.0002, VREFN 0.0067 mA).
    * - D5
      - lesser
      - ``saving`` compared the switched OTA with its own settled current, not with the same OTAs biased always on.
      - The bench holds two copies of the core in one deck. Copy A has the OTAs' enables tied on; its SHA resets and common-mode refresh run on PH2, and the MDAC's on new hold pins that its bias generator drives from its enables, as the product's parent does.
      - ``saving.ratio_pct`` from the two copies.
-     - Met: ratio_pct 55.3 % from the two copies in the CI run of commit aff5e2d.
+     - Met: ratio_pct 55.3 % from the two copies in the CI run of commit c487bda.
    * - D6
      - lesser
      - ``sha`` loaded the SHA with an ideal 0.2 pF, and the residue, gain and restart benches left out the parents' wire loads; ``saving_core`` left out every top-level wire load.
      - One fixture instantiates the parents, seicycle_analog with its clock generator, bias generator and conversion loop (seicycle_loop), so each block sees its real next stage and every parent's wire loads. The saving bench instantiates the same parents twice.
      - ``sha``, ``restart_sha``, ``residue``, ``gain``, ``restart_mdac``, ``offset`` and ``saving`` benches.
-     - Done. On the fixture the gain bench first took d = +-1 at +-0.1 V from the comparators, which decide on a disturbed held value, and it now holds d = 0 (design notes). The gain row's 20 samples in the CI run of commit aff5e2d are in the README's table.
+     - Done. On the fixture the gain bench first took d = +-1 at +-0.1 V from the comparators, which decide on a disturbed held value, and it now holds d = 0 (design notes). The gain row's 20 samples in the CI run of commit c487bda are in the README's table.
    * - D7
      - lesser
      - Power-up was never simulated.
      - A ``power_up`` bench ramps VDD, the references and IBIAS from 0 in 10 us, releases RST_N 1 us later, and holds +0.5 V at the input.
      - ``power_up.first_code_error_lsb`` (project row ``power_up``, at most 2 LSB).
-     - Met: 0 LSB at every corner in the CI run of commit aff5e2d. The first VALID comes at 21.6 to 22.1 us with code 939, the same as three frames later.
+     - Met: 0 LSB at every corner in the CI run of commit c487bda. The first VALID comes at 21.6 to 22.1 us with code 939, the same as three frames later.
    * - D8
      - lesser
      - The noise bench stopped on its own band check (2.45 % against 2 %).
      - The band runs to 10 THz; the top decade's share then passes the check, and the estimate is printed at every corner, labelled as an estimate from .noise.
      - ``noise.input_estimate_uv`` (stretch row ``noise``).
-     - Met: the band check passes (top decade 0.75 to 1.02 %) and the estimate is printed at every corner: 276.5 uV at tt, 223.3 at ss, 273.3 at ss_hot and 325.1 uV at ff (signoff sim on commit 183defa, extracted MDAC core). On the extracted core the hold phase is one term, since the extracted devices carry no schematic names.
+     - Met: the band check passes (top decade 0.75 to 1.02 %) and the estimate is printed at every corner: 276.5 uV at tt, 223.3 at ss, 273.3 at ss_hot and 325.1 uV at ff (CI run of commit c487bda, extracted MDAC core). On the extracted core the hold phase is one term, since the extracted devices carry no schematic names.
    * - D9
      - lesser
      - A digit list of the wrong length gave a code without complaint.

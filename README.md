@@ -21,7 +21,7 @@ The MDAC core (its 16 capacitor units and switch column) is drawn in Magic from 
 ## Results
 
 <!-- results begin -->
-Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit aff5e2d, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Each bench with the MDAC core in it ran on its extracted netlist, with the other blocks' schematics and estimated wire loads. From says extracted where the core's own sign-off (signoff/mdac_core.toml) judged the same figures on the extracted core alone, and otherwise names the netlist kind that signoff reports. A dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
+Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit c487bda, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Each bench with the MDAC core in it ran on its extracted netlist, with the other blocks' schematics and estimated wire loads. From says extracted where the core's own sign-off (signoff/mdac_core.toml) judged the same figures on the extracted core alone, and otherwise names the netlist kind that signoff reports. A dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
 
 | Row | Limit | Worst | tt | ss | ss_hot | ff | From | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c
 | sndr | at least 56 | dB | not run | not run | not run | not run | none | not measured |
 | sfdr | at least 65 | dB | not run | not run | not run | not run | none | not measured |
 | sndr_stretch | at least 59 | dB | not run | not run | not run | not run | none | not measured (stretch) |
-| noise | at most 250 | uV | not run | not run | not run | not run | none | not measured (stretch) |
+| noise | at most 250 | 325.06 uV | 276.5 | 223.3 | 273.3 | 325.1 | schematic | missed on the schematic (stretch) |
 | agreement | at most 1 | LSB | not run | not run | not run | not run | none | not measured |
 | sha_dm_margin | at least 60 | 84.191 deg | 84.82 | 86.18 | 86.64 | 84.19 | schematic | met on the schematic |
 | sha_cm_margin | at least 45 | 96.192 deg | 97.03 | 98.84 | 98.22 | 96.19 | schematic | met on the schematic |
@@ -68,7 +68,7 @@ Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c
 | coupling | at most 0.25 | 0 fF | 0 | 0 | 0 | 0 | configured | met |
 <!-- results end -->
 
-The stretch row noise has no figure in this run: on the extracted core the noise bench cannot name the MDAC core's switches, so it gives no estimate (the pending list holds it). The last estimate, on the schematic core, was 278.6 uV at tt. restart_mdac and loop_offset are missed and pending with their recorded attempts; the crossing table in the design notes lists where the restart rows miss beyond the locked corners.
+The stretch row noise, an estimate from .noise, is missed at tt, ss_hot and ff and gates nothing; the pending list notes it with its figures. restart_mdac and loop_offset are missed and pending with their recorded attempts. Beyond the locked corners, the crossing table in the design notes lists where the restart rows miss, and the pending list holds those points with their figures.
 
 ## Use
 
@@ -85,7 +85,7 @@ make results                           # the table above, from the last signoff 
 make datasheet                         # the curves of the datasheet and the layout picture
 ```
 
-`make test` took 1695 s on 8 cores in a fresh clone of commit aff5e2d with an empty HOME, run by `.ci/run` (CI aims at 30 minutes). Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim. You can change the mismatch run with `SAMPLES=N` (two or more).
+`make test` took 1671 s on 8 cores in a fresh clone of commit c487bda with an empty HOME, run by `.ci/run` (CI aims at 30 minutes). Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim. You can change the mismatch run with `SAMPLES=N` (two or more).
 
 ## Layout of the repository
 

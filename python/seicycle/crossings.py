@@ -7,7 +7,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from .results import ResultsError, read_table, spec_rows
+from .results import ResultsError, read_table, row_names, spec_rows
 
 CONFIG = Path("benches/crossings.toml")
 OUT = Path("build/crossings")
@@ -34,13 +34,9 @@ SKEWED_POINTS = ["sf_1v62_hot", "fs_1v62_hot"]
 SKEWED_BENCHES = ["cmp_speed", "loop_sha", "loop_mdac"]
 
 
-def read_rows(config):
-    """Rows of a configuration and its includes: (name, corners) by about text, and bench by name."""
-    names, benches = {}, {}
-    for row in spec_rows(config):
-        names[row.get("about", row["name"])] = (row["name"], row.get("corners", []))
-        benches[row["name"]] = row["figure"].split(".")[0]
-    return names, benches
+def bench_of_rows(config):
+    """The bench of each row of a configuration and its includes, by row name."""
+    return {row["name"]: row["figure"].split(".")[0] for row in spec_rows(config)}
 
 
 def corners(config):
@@ -110,7 +106,7 @@ def main(argv):
     jobs = int(argv[0]) if argv else 8
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        names, bench_of = read_rows(CONFIG)
+        names, bench_of = row_names(CONFIG), bench_of_rows(CONFIG)
         points = {name: point_label(corner) for name, corner in corners(CONFIG).items()}
     except (ResultsError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)

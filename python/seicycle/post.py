@@ -23,6 +23,15 @@ def run_folder():
     return Path(folder)
 
 
+def valid_codes(wave, half):
+    """Instants 50 ns after each VALID rise within the record, and the codes read there."""
+    time = wave["time"]
+    strobes = crossings(time, wave["valid"], half, +1) + 50e-9
+    strobes = strobes[strobes < time[-1]]
+    codes = sum((sample(time, wave[name], strobes) > half).astype(int) << bit for bit, name in enumerate(BITS))
+    return strobes, codes
+
+
 def conversions(path, count):
     """Input samples and output codes of a whole-converter run, in order.
 
@@ -32,8 +41,7 @@ def conversions(path, count):
     wave = read_wave(path, CONVERTER)
     time = wave["time"]
     half = 0.5 * np.median(wave["vdd"])
-    strobes = crossings(time, wave["valid"], half, +1) + 50e-9
-    codes = sum((sample(time, wave[name], strobes) > half).astype(int) << bit for bit, name in enumerate(BITS))
+    _, codes = valid_codes(wave, half)
     samples = sample(time, wave["vin"], crossings(time, wave["sel_in"], half, -1) - 20e-9)
     if codes.size < count or samples.size < count:
         raise RecordError(f"{path}: {codes.size} codes and {samples.size} samples, {count} expected")
@@ -75,13 +83,9 @@ def sine(folder):
 def first_codes(path, later=3):
     """First code after power-up and the code of the same input 'later' frames on."""
     wave = read_wave(path, ["vdd", "valid", *BITS])
-    time = wave["time"]
-    half = 0.5 * wave["vdd"][-1]
-    strobes = crossings(time, wave["valid"], half, +1) + 50e-9
-    strobes = strobes[strobes < time[-1]]
+    strobes, codes = valid_codes(wave, 0.5 * wave["vdd"][-1])
     if strobes.size < later + 1:
         raise RecordError(f"{path}: {strobes.size} VALID pulses, {later + 1} expected")
-    codes = sum((sample(time, wave[name], strobes) > half).astype(int) << bit for bit, name in enumerate(BITS))
     return strobes[0], codes[0], codes[later]
 
 

@@ -944,7 +944,9 @@ benches above it showed the following:
   an estimate from .noise with the extracted MDAC core; the stretch row is
   missed at three corners and gates nothing.
 
-Every figure above equals that of the run of commit aff5e2d (1695 s), the last
+The run of commit 5c6513b (1718 s), after the post-processing change that reads
+the codes at VALID in one place, gave the same table row for row. Every figure
+above equals that of the run of commit aff5e2d (1695 s), the last
 of the line of work whose history was not kept, except the noise row, which had
 no figure there: the noise bench then named the MDAC core's switches, which the
 extracted netlist does not have.

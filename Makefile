@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 COSIM   := build/rtl/seicycle_cosim.so
 RTL     := rtl/seicycle_logic.sv rtl/cosim/seicycle_cosim.v
 
-.PHONY: all venv cosim layout extract sim mc crossings test pytest signoff results datasheet clean
+.PHONY: all venv cosim layout extract sim mc model linearity crossings test pytest signoff results datasheet pnr logic gatesim clean
 
 all: venv cosim
 
@@ -67,9 +67,35 @@ mc: venv layout
 	  done; \
 	done
 
+# Converter model with the block parameters of one corner
+model: venv cosim layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+
+# Code histogram, DNL, INL and a long spectrum from the model at one corner, recorded in doc/
+LINEARITY := build/linearity
+linearity: venv cosim layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(LINEARITY)
+	$(PYTHON) -m seicycle.model records --parameters $(LINEARITY)/spec/model/$(CORNER)/nominal.params --out $(LINEARITY)/records
+	$(PYTHON) -m seicycle.linearity $(LINEARITY)/records/histogram.codes $(LINEARITY)/records/fft.codes doc/linearity \
+	  "model with the nominal parameters of commit $(shell git rev-parse --short HEAD)" $(CORNER) | tee $(LINEARITY)/linearity.log
+
+# Logic bench and reset test in Icarus, on the model
+logic: venv
+	signoff sim $(CONFIG) logic --out build/logic
+
 # Each block's shortest bench at the crossings of the ranges, recorded in the design notes
 crossings: venv cosim
 	$(PYTHON) -m seicycle.crossings $(JOBS)
+
+# Logic placed and routed by the stock OpenROAD flow
+pnr: venv
+	signoff sim $(CONFIG) pnr --out build/pnr
+
+# Logic bench on the routed netlist of the last make pnr, with the kit's cell models
+PNR_NETLIST := build/pnr/spec/pnr/tt/orfs/results/sky130hd/seicycle_logic/base/6_final.v
+gatesim: venv
+	test -f $(PNR_NETLIST) || { echo "make gatesim: no $(PNR_NETLIST), run make pnr first"; exit 1; }
+	$(PYTHON) -m seicycle.logic --netlist $(PNR_NETLIST) --dir build/gatesim
 
 pytest: venv
 	$(PYTHON) -m pytest -q
@@ -82,15 +108,15 @@ signoff: venv cosim layout
 
 test: pytest mc signoff
 
-# README table and datasheet curves from the last signoff run
+# README table from the last signoff run
 RUN_DIR := build/signoff/seicycle
-RUN_NAME = signoff run at $(shell git rev-parse --short HEAD)
 results: venv
 	$(PYTHON) -m seicycle.results $(CONFIG) $(RUN_DIR) README.md
 
+# Datasheet and its figures from the last signoff run and the last make linearity
 datasheet: venv layout
-	$(PYTHON) -m seicycle.datasheet $(RUN_DIR) doc/figures "$(RUN_NAME)"
 	$(PYTHON_EXE) layout/plot_layout.py $(LAYOUT) doc/figures/mdac_core_layout.png
+	$(PYTHON) -m seicycle.datasheet $(CONFIG) $(RUN_DIR) doc/datasheet.rst.in doc/datasheet.rst
 
 clean:
 	rm -rf build

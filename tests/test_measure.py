@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from seicycle.measure import code_from_digits, endpoint_fit_error, missing_codes, sine_figures
+from seicycle.measure import long_sine_figures, sine_histogram
 from seicycle.post import conversions, first_codes
 from seicycle.records import RecordError, read_record, write_record
 from seicycle.waveform import window_margins
@@ -246,3 +247,144 @@ def test_power_up_with_too_few_codes_fails(tmp_path):
     write_power_up_wave(path, [930, 938, 938])
     with pytest.raises(RecordError, match="3 VALID pulses, 4 expected"):
         first_codes(path)
+
+
+# sine histogram
+HISTOGRAM_SIZE = 2**18
+
+
+def quantize(volts, shifts=()):
+    """Codes of an ideal quantizer whose transition k sits at k LSB, some of them moved."""
+    transitions = np.arange(1, 1024, dtype=float)
+    for transition, shift in shifts:
+        transitions[transition - 1] += shift
+    return np.searchsorted(transitions, volts, side="right")
+
+
+def histogram_sine(size=HISTOGRAM_SIZE, centre=512.3, amplitude=520.7):
+    phase = 2 * np.pi * 1001 * np.arange(size) / size + 0.1
+    return centre + amplitude * np.sin(phase)
+
+
+def test_ideal_sine_histogram_is_flat():
+    result = sine_histogram(quantize(histogram_sine()))
+    print(f"ideal: DNL within {np.abs(result['dnl']).max():.4f} LSB, "
+          f"INL within {np.abs(result['inl']).max():.4f} LSB")
+    assert list(result["code"]) == list(range(1, 1023))
+    assert np.abs(result["dnl"]).max() < 0.02
+    assert np.abs(result["inl"]).max() < 0.01
+    assert result["missing"] == []
+    assert result["offset_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert result["amplitude_lsb"] == pytest.approx(520.7, abs=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.5, -0.5])
+def test_moved_transition_gives_half_lsb_of_dnl(shift):
+    # moving transition 301 up widens code 300 and narrows code 301, and down the other way
+    result = sine_histogram(quantize(histogram_sine(), [(301, shift)]))
+    dnl, inl = result["dnl"], result["inl"]
+    print(f"shift {shift:+}: DNL {dnl[299]:+.4f} at 300, {dnl[300]:+.4f} at 301")
+    assert dnl[299] == pytest.approx(shift, abs=0.02)
+    assert dnl[300] == pytest.approx(-shift, abs=0.02)
+    assert np.abs(np.delete(dnl, [299, 300])).max() < 0.02
+    assert inl[299] == pytest.approx(shift, abs=0.01)
+    assert np.abs(np.delete(inl, [299])).max() < 0.02
+
+
+def test_histogram_names_the_missing_code():
+    result = sine_histogram(quantize(histogram_sine(), [(518, -1.0)]))
+    print(f"missing {result['missing']}")
+    assert result["missing"] == [517]
+    assert result["dnl"][516] == pytest.approx(-1.0, abs=1e-9)
+    assert result["dnl"][517] == pytest.approx(1.0, abs=0.02)
+
+
+def test_short_histogram_fails():
+    with pytest.raises(ValueError, match="has 131072 codes, at least 261632"):
+        sine_histogram(quantize(histogram_sine(size=2**17)))
+
+
+def test_histogram_out_of_range_fails():
+    codes = quantize(histogram_sine())
+    codes[7] = 1024
+    with pytest.raises(ValueError, match="spans codes 0 to 1024, outside 0 to 1023"):
+        sine_histogram(codes)
+
+
+def test_histogram_short_of_the_ends_fails():
+    with pytest.raises(ValueError, match="must reach past 1 and 1022"):
+        sine_histogram(quantize(histogram_sine(amplitude=505.0)))
+
+
+@pytest.mark.parametrize("codes, message", [
+    (np.full(HISTOGRAM_SIZE, 512), "constant at code 512"),
+    (np.where(np.arange(HISTOGRAM_SIZE) == 9, np.nan, 512), "not finite"),
+    (np.full(HISTOGRAM_SIZE, 512.5), "not an integer"),
+    (np.array(["12", "x"] * (HISTOGRAM_SIZE // 2)), "not a number"),
+])
+def test_garbled_histogram_fails(codes, message):
+    with pytest.raises(ValueError, match=message):
+        sine_histogram(codes)
+
+
+# long coherent sine
+def long_sine(amplitude=511.5, size=8192, cycles=1021):
+    phase = 2 * np.pi * cycles * np.arange(size) / size + 0.2
+    return quantize(512 + amplitude * np.sin(phase))
+
+
+def test_long_sine_of_an_ideal_quantizer():
+    figures = long_sine_figures(long_sine(), 1021)
+    print(f"ideal: SNDR {figures['sndr_db']:.2f} dB, ENOB {figures['enob']:.3f}")
+    assert figures["bin"] == 1021
+    assert figures["enob"] == pytest.approx(10.0, abs=0.05)
+    assert figures["signal_dbfs"] == pytest.approx(20 * np.log10(511.5 / 512), abs=0.01)
+    assert figures["spectrum_dbfs"].size == figures["frequency"].size == 4097
+    assert figures["frequency"][1021] == pytest.approx(1021 / 8192)
+
+
+def test_halved_long_sine_loses_one_bit_and_six_db():
+    full, half = long_sine_figures(long_sine(), 1021), long_sine_figures(long_sine(255.7), 1021)
+    assert half["signal_dbfs"] - full["signal_dbfs"] == pytest.approx(-6.02, abs=0.01)
+    assert half["enob"] - full["enob"] == pytest.approx(-1.0, abs=0.1)
+
+
+@pytest.mark.parametrize("codes, cycles, message", [
+    (long_sine(size=2048, cycles=255), 255, "has 2048 codes, at least 4096"),
+    (long_sine(), 1020, "largest bin is 1021, not the 1020"),
+    (long_sine(), 4096, "do not fit a record of 8192"),
+    (long_sine(), 10.5, "do not fit"),
+    (np.append(long_sine()[1:], -1), 1021, "outside 0 to 1023"),
+])
+def test_bad_long_sine_fails(codes, cycles, message):
+    with pytest.raises(ValueError, match=message):
+        long_sine_figures(codes, cycles)
+
+
+# linearity script
+def run_linearity(tmp_path, histogram_codes, *options):
+    write_record(tmp_path / "histogram.txt", [histogram_codes], ["{:d}"])
+    write_record(tmp_path / "fft.txt", [long_sine()], ["{:d}"], "model sine, cycles 1021")
+    return subprocess.run([sys.executable, "-m", "seicycle.linearity", str(tmp_path / "histogram.txt"),
+                           str(tmp_path / "fft.txt"), str(tmp_path / "out"), "ideal check", "tt", *options],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_linearity_prints_figures_and_plots(tmp_path):
+    result = run_linearity(tmp_path, quantize(histogram_sine(), [(518, -1.0)]))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    print(figures)
+    assert figures["missing_codes"] == "1"
+    assert float(figures["dnl_min_lsb"]) == pytest.approx(-1.0, abs=1e-3)
+    assert float(figures["enob"]) == pytest.approx(10.0, abs=0.05)
+    for name in ("histogram.png", "dnl.png", "inl.png", "spectrum.png"):
+        assert (tmp_path / "out" / name).stat().st_size > 0
+    assert "Missing codes: 517." in (tmp_path / "out" / "linearity.rst").read_text()
+
+
+def test_linearity_fails_on_a_short_histogram(tmp_path):
+    result = run_linearity(tmp_path, quantize(histogram_sine(size=2**17)))
+    assert result.returncode == 1
+    assert "histogram.txt: 131072 codes, at least 262144 are needed" in result.stderr
+    assert "dnl_max_lsb" not in result.stdout

@@ -1,0 +1,4 @@
+current_design seicycle_logic
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
+set_timing_derate -clock -late 1.0000

@@ -72,7 +72,7 @@ The stretch row noise, an estimate from .noise, is missed at tt, ss_hot and ff a
 
 ## Use
 
-You need these tools on the machine: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK under `PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, with its reason.
+You need these tools on the machine: ngspice 45 with d_cosim and vlnggen, Verilator, Icarus Verilog, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD and Yosys with the OpenROAD flow scripts under `FLOW_HOME`, the SKY130 PDK under `PDK_ROOT`, Python 3.11, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the list in `signoff/pending`, with its reason.
 
 ```
 make test                              # the measurement tests, make mc, then signoff run on each configuration in signoff/
@@ -80,9 +80,14 @@ make sim CORNER=ss VDD=1.62 TEMP=-40   # the 16-level whole-converter bench at o
 make mc SEED=1                         # three mismatch samples of the MDAC gain and comparator offset benches, each printed
 make layout                            # the MDAC core's GDS from layout/mdac_core.tcl
 make extract                           # DRC, LVS and the residue row on the extracted MDAC core
+make model CORNER=ss                   # block simulations at one corner, then the model; prints its parameters and figures
+make linearity                         # code histogram, DNL, INL and a long spectrum from the model, into doc/linearity (outside CI)
+make logic                             # the logic bench and reset test in Icarus, around the model
+make pnr                               # the logic through the stock OpenROAD flow, slow and fast corners, 5 % derate
+make gatesim                           # the logic bench on the routed netlist of the last make pnr
 make crossings                         # each block's shortest bench at the crossings of the ranges (outside CI)
 make results                           # the table above, from the last signoff run
-make datasheet                         # the curves of the datasheet and the layout picture
+make datasheet                         # doc/datasheet.rst and its figures, from the last signoff run and make linearity
 ```
 
 `make test` took 1718 s on 8 cores in a fresh clone of commit 5c6513b with an empty HOME, run by `.ci/run` (CI aims at 30 minutes). Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim. You can change the mismatch run with `SAMPLES=N` (two or more).
@@ -94,8 +99,10 @@ make datasheet                         # the curves of the datasheet and the lay
 | `spice/` | one hand-written subcircuit a file: the leaves and the parents that wire them |
 | `layout/` | the Magic Tcl script of the MDAC core and its plotting script |
 | `rtl/` | the sequencer and digit correction in SystemVerilog, and the d_cosim wrapper |
+| `model/` | the real-number model of the analog core in SystemVerilog, and its run harness |
+| `flow/` | the OpenROAD flow settings and timing constraints of the logic |
 | `benches/` | ngspice decks, one for each row of the specification and of the project, and the fixtures they share |
-| `python/seicycle/` | measurement code run after the benches |
+| `python/seicycle/` | measurement code, and the command benches of the model, the logic and the flow |
 | `tests/` | measurement tests; `tests/cases/` holds inputs written for them, `tests/faults/` the planted faults |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
 | `doc/` | design notes, the design review table and the datasheet |

@@ -712,6 +712,155 @@ Whole converter
 * The first offset run left the bench's VSS net floating, which held every low
   node of the clock generator at 1.3 V. The bench now ties VSS to ground.
 
+Model, logic and flow
+---------------------
+
+Model
+~~~~~
+
+``model/seicycle_model.sv`` is a real-number model of the analog core in
+SystemVerilog, run in Icarus with the real logic (``rtl/seicycle_logic.sv``)
+through CMP_HI, CMP_LO and SEL_IN. At CLK falling the comparators decide on the
+held value and the MDAC samples it. At CLK rising the MDAC forms
+
+   r' = (1 - s) ((1 + a) (x + n_amp) - a d Vref) + o_mdac
+
+and the SHA takes r' (or VIN while SEL_IN is high), held = g (r' + n_sample) +
+o_sha + n_hold. The noise terms are normal deviates from a fixed seed, with the
+rms values of the noise bench, so they are an estimate from .noise.
+
+The ``model`` bench is a command bench (``python -m seicycle.model model``) that
+simulates the blocks at its corner through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` (the MDAC core as extracted), three ngspice runs at a time,
+one thread each, and takes the parameters from them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - From
+   * - g, o_sha
+     - least-squares line through the six held values of the ``sha`` bench, read at the MDAC's sampling edge
+   * - 1 + a, o_mdac
+     - ``gain`` bench, two inputs at +-0.1 V with d = 0, read at phi2e falling
+   * - s
+     - ``residue`` bench, the gain of a line through its eight residues 200 ns after the restart, against 1 + a
+   * - trip points
+     - ``cmp_offset`` bench, the upper comparator's trip point; the lower one is the same cell with its taps swapped and takes the same offset
+   * - n_sample, n_hold, n_amp
+     - ``noise`` bench: the SHA sampling, hold-phase and MDAC amplify terms
+
+The mismatch spread comes from five fixed seeds (101 to 105) of the ``gain``
+deck, with the kit's mismatch switch on in the header. The bench takes 3 sigma of
+1 + a and of the loop offset 2 o_sha + o_mdac over those samples, and each OTA
+takes the share of the loop offset's bound that its own variance gives. Each
+sine runs four times, with the gain spread and the offset bound applied with
+both signs, and the rows take the worst over -0.5, -1 and -2 dBFS (1024
+coherent samples, 419 cycles). The -0.1 dBFS figures are printed beside them
+and gate nothing.
+
+The ``agreement`` bench runs the 16-level deck and the block benches side by
+side at its corner, then the model with those nominal parameters (no mismatch
+and no noise) on the 16 inputs read from the transistor run.
+
+``signoff sim signoff/seicycle.toml model --corner C`` on the content of commit
+08dd0fa gives these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - SHA gain error (g - 1)
+     - -0.020 %
+     - -0.018 %
+   * - MDAC gain error ((1 + a)/2 - 1)
+     - -0.0017 %
+     - -0.015 %
+   * - settling term s
+     - -1.2e-5
+     - -1.5e-4
+   * - upper trip point
+     - 148.1 mV
+     - 148.1 mV
+   * - noise terms (sample, hold, amplify)
+     - 85.9, 120.4, 188.3 uV
+     - 71.3, 93.2, 153.8 uV
+   * - 3 sigma of 5 samples, gain and loop offset
+     - 0.039 %, 25.5 mV
+     - 0.043 %, 25.7 mV
+   * - model.sndr_db (worst at -2 dBFS)
+     - 57.47 dB
+     - 58.16 dB
+   * - model.sfdr_db
+     - 74.19 dB
+     - 74.00 dB
+   * - -0.1 dBFS, SNDR and SFDR
+     - 40.8, 48.7 dB
+     - 40.7, 48.6 dB
+
+The five samples' loop offset bound agrees with the loop offset row's 20
+samples (-27.6 to +19.6 mV). With it, a -0.1 dBFS sine runs past full scale and
+clips, as case R10 of the design review foresaw, so the untrimmed offset leaves
+no margin to clipping there. The SNDR stretch row is missed because of the noise
+estimate, not of distortion. ``agreement`` at tt gives the same code as the
+transistors on all 16 levels.
+
+Failures met:
+
+* Icarus 13 cannot ``case`` on a string. The parameter reader printed VVP
+  errors and the model ran with broken parameters, so every code sat at a rail
+  (10.1 dB of SNDR at tt). The names are now compared in turn, and the bench
+  fails on any error or fatal line from vvp.
+* The included fixtures name ``$ROOT``, which ngspice reads from the
+  environment, and the d_cosim library path is inside quotes, where ngspice does
+  not expand it at all: the first agreement run had no logic and no codes. The
+  bench now writes the project's includes out in its decks, as signoff does, and
+  a d_cosim load failure fails the run.
+* The same expansion first kept the leaves' own files, which the fixture
+  includes, beside the corner's netlist, so each leaf was defined twice. The
+  bench now leaves out the files of the configuration's leaves, so that the
+  MDAC core comes from its extracted netlist, as in every other bench.
+
+Logic bench and flow
+~~~~~~~~~~~~~~~~~~~~
+
+``benches/logic_tb.sv`` checks every conversion of the model and the real logic
+against the model's ideal transfer, and drives all four comparator combinations
+through a multiplexer in the bench, (1, 0) included, against a code computed in
+the bench from the digits. It releases RST_N at each of the ten cycle positions
+and once with a pulse that spans no clock edge, and from power-up it counts
+every unknown output until the first VALID. The first VALID comes 22 rising
+edges after each release (two in the reset synchroniser, ten to the first
+sample, ten for its conversion) and carries the first whole sample's code. With
+ten digits, D stays within +-1023, so the clamp of the code never acts.
+
+The flow (``flow/config.mk``, ``flow/constraint.sdc``, ``make pnr``) runs the
+stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty files, a 500 ns clock and a 5 % derate. The
+bench times the routed design in one OpenROAD session for each corner, on the
+final database and parasitics. The digits arrive about 255 ns after the rising
+edge that launched their cycle, so their input budget is 260 ns. Failures met:
+
+* Yosys's own SystemVerilog reader stops at the return statements of
+  ``clamp_code``, so synthesis reads the RTL with slang.
+* The flow takes ABC's target from the SDC's period as picoseconds, so ABC
+  aimed at 500 ps. ``ABC_CLOCK_PERIOD_IN_PS`` now gives 500 ns.
+* ``make -C $FLOW_HOME`` runs the tools in the flow's folder, where some write
+  files. The bench starts make in its own run folder with the flow's Makefile.
+* After the clock tree two endpoints missed hold, which one buffer fixed;
+  detailed routing went from 44 violations to none in four iterations.
+
+On the content of commit 08dd0fa, ``make logic`` gives 0 failures in 3411 checks
+(2903 conversions against the ideal transfer, 508 digit patterns with 1430
+(1, 0) digits) and no unknown output after reset. ``make pnr`` gives 148.77 ns
+of setup slack and 0.112 ns of hold slack, worst over both corners (the hold
+figure at the fast corner, on a removal check from the reset synchroniser), no
+route violation and a 5 % derate. The flow took about 70 s. ``make gatesim``
+then ran the same bench on the routed netlist with the kit's cell models
+(``-DFUNCTIONAL -DUNIT_DELAY=#1``), with the same figures as on the RTL.
+
 Crossings
 ---------
 

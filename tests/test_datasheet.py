@@ -169,6 +169,7 @@ def project(tmp_path):
         write_log(spec / "power_up" / corner / "post.log",
                   {"first_valid_us": POWER_UP[corner], "first_code": 939, "first_code_error_lsb": 0})
     write_log(spec / "noise" / "tt" / "run.log", {"input_estimate_uv": "276.5"})
+    write_log(spec / "model" / "tt" / "command.log", {"sndr_m0p1_db": "40.83", "sfdr_m0p1_db": "48.66"})
     write_waves(spec)
 
     # pictures that other targets make

@@ -1,7 +1,6 @@
 """Datasheet from a signoff run."""
 
 import hashlib
-import json
 import math
 import re
 import subprocess
@@ -16,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from .measure import endpoint_deviation, endpoint_fit_error, sine_figures, spectrum  # noqa: E402
 from .records import RecordError, read_record  # noqa: E402
-from .results import CORNERS, ResultsError, mark_extracted, read_table, read_values, row_names, spec_rows  # noqa: E402
+from .results import CORNERS, ResultsError, mark_extracted, read_report, read_table, read_values, row_names, spec_rows  # noqa: E402
 from .results import figure as corner_figure  # noqa: E402
 from .waveform import crossings, read_wave, sample  # noqa: E402
 
@@ -46,17 +45,6 @@ def run_label():
     return f"signoff run of commit {result.stdout.strip()}"
 
 
-def read_report(folder):
-    path = folder / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise DatasheetError(f"{path}: cannot be read ({error})") from error
-    if "verdict" not in report:
-        raise DatasheetError(f"{path}: no verdict")
-    return report
-
-
 def changed_inputs(report):
     """Inputs of the run whose files now differ from the hash that the run recorded."""
     changed = []
@@ -80,7 +68,7 @@ class RunFigures:
             if not run.is_dir():
                 return None
             printed = {}
-            for log in ("run.log", "post.log"):
+            for log in ("run.log", "post.log", "command.log"):
                 path = run / log
                 if path.exists():
                     for line in path.read_text(errors="replace").splitlines():
@@ -384,7 +372,7 @@ def main(argv):
         absent = missing_images(text, datasheet.parent)
         if absent:
             raise DatasheetError(f"{datasheet}: no picture {', '.join(absent)}")
-    except (DatasheetError, RecordError, ValueError) as error:
+    except (DatasheetError, ResultsError, RecordError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

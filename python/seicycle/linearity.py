@@ -147,6 +147,7 @@ def write_summary(path, figures, linearity, sources, label):
     width = max(len(name) for name in figures)
     rule = f"{'=' * width}  {'=' * 10}"
     lines = [title, "=" * len(title), "",
+             "Written by ``make linearity`` (``python -m seicycle.linearity``), not by hand. "
              f"Code histogram of {linearity['hits'].sum()} samples from {histogram_path}, "
              f"sine offset {linearity['offset_lsb']:.3f} LSB and amplitude {linearity['amplitude_lsb']:.2f} LSB. "
              f"Spectrum of {size} samples holding {cycles} cycles from {fft_path}. "

@@ -16,7 +16,8 @@ from .measure import sine_figures
 from .post import conversions
 from .records import RecordError, read_record, write_record
 
-ROOT = Path(__file__).resolve().parents[2]
+# Commands start in the project's root, which is a copy of it under a planted fault.
+ROOT = Path.cwd()
 CONFIG = "signoff/seicycle.toml"
 SOURCES = ["model/seicycle_model.sv", "model/seicycle_model_run.sv", "rtl/seicycle_logic.sv"]
 

@@ -130,14 +130,21 @@ def mark_extracted(values, core_values):
             values[name]["netlists"] = {"extracted"}
 
 
+def read_report(folder):
+    """signoff's report of a run, which must hold its verdict."""
+    path = folder / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise ResultsError(f"{path}: cannot be read ({error})") from error
+    if "verdict" not in report:
+        raise ResultsError(f"{path}: no verdict")
+    return report
+
+
 def run_line(folder):
     report_path = folder / "report.json"
-    try:
-        report = json.loads(report_path.read_text())
-    except (OSError, ValueError) as error:
-        raise ResultsError(f"{report_path}: cannot be read ({error})") from error
-    if "verdict" not in report:
-        raise ResultsError(f"{report_path}: no verdict")
+    report = read_report(folder)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
     stamp = time.strftime("%Y-%m-%d", time.gmtime(report_path.stat().st_mtime))
     return (f"Written by `make results` from `signoff run signoff/seicycle.toml` (signoff {report.get('version', '?')}) on commit "

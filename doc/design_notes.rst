@@ -807,6 +807,21 @@ no margin to clipping there. The SNDR stretch row is missed because of the noise
 estimate, not of distortion. ``agreement`` at tt gives the same code as the
 transistors on all 16 levels.
 
+``make linearity`` runs the model bench at tt, then the model with its nominal
+parameters and noise (no mismatch) on 2^18 samples of a sine 0.2 dB over full
+scale and on 8192 coherent samples at -0.5 dBFS, and writes doc/linearity. On
+commit 08dd0fa the DNL is -0.12 to +0.16 LSB and the endpoint INL -0.14 to
++0.15 LSB, with no missing code, and the spectrum gives 59.14 dB of SNDR,
+85.43 dB of SFDR and 9.53 effective bits. These use the nominal parameters, so
+the SNDR stands above the rows' worst case with the mismatch spread.
+
+The planted circuit fault (``tests/faults/mdac_core_cf_unit_as_cs.patch``) names a
+Cs unit in place of a Cf unit in the unit pattern of the layout script, so each
+side has five Cs units and three Cf units. On a copy with the patch and ``make
+layout``, the model bench at tt read a = 1.666 from the extracted core and gave
+18.7 dB of SNDR and 22.7 dB of SFDR. In the CI run of commit 69b5d67 the fault
+was caught by the sndr row at every corner (18.62 to 18.69 dB).
+
 Failures met:
 
 * Icarus 13 cannot ``case`` on a string. The parameter reader printed VVP
@@ -1070,6 +1085,38 @@ Points:
 
 Whole sign-off run
 ------------------
+
+The ``signoff run`` of commit 69b5d67 was made by ``.ci/run`` (``make test``) in
+a fresh clone with an empty HOME, on 8 cores in 3251 s. The MDAC core's own
+sign-off passed, and the converter's run ended SIGNOFF OPEN. Every transistor
+figure equals that of the run of commit c487bda below. The new benches gave:
+
+* model: SNDR 57.47, 58.16, 57.45 and 56.90 dB and SFDR 74.19, 74.00, 72.87 and
+  72.28 dB (tt, ss, ss_hot, ff), worst over -0.5 to -2 dBFS with the mismatch
+  spread in both signs. The SNDR is worst at -2 dBFS, where the noise estimate
+  weighs most, and the stretch row (59 dB) is missed at every corner. At
+  -0.1 dBFS the sine clips, 40.7 to 41.4 dB of SNDR.
+* agreement: 0, 1, 0 and 1 LSB (tt, ss, ss_hot, ff). At ss one of the 16 levels,
+  and at ff three, differ by one code; the bench's levels sit close to code edges
+  (see the 16-level bench above).
+* logic: 0 failures in 3411 checks, no unknown output after reset.
+* pnr: 148.77 ns of setup and 0.112 ns of hold slack, no route violation, 5 %
+  derate.
+* faults: the swapped references fail the decode row, (1, 0) taken as +1 fails
+  logic_failures with 429 failures, and the Cf unit drawn as Cs fails the sndr
+  row at every corner (18.6 dB).
+* The two rows out of reach, restart_mdac and loop_offset, were reported as
+  errors in this run, because their out_of_reach lists held the attempts' text in
+  place of the names of their record files. Each attempt now has its own record
+  in doc/attempts.
+
+The run took 3251 s against the 30 minutes planned (1671 s before this run's
+benches were added). Each model bench took 8 to 14 minutes and each agreement
+bench 15 to 17 minutes, with up to three and four ngspice runs at a time beside
+signoff's eight workers, and the faults, whose model fault reruns the model at
+every corner, took 477 s after the rows.
+
+The run before it:
 
 The ``signoff run`` of commit c487bda was made by ``.ci/run`` (``make test``) in a
 fresh clone with an empty HOME, on 8 cores in 1671 s. The MDAC core's own

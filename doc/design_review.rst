@@ -23,7 +23,7 @@ Serious findings
      - MDAC and SHA gain errors add. At 0.20 % of loop error the model's SFDR at -0.1 dBFS is 64.5 dB, below 65 dB.
      - Loop budget 0.12 %, split 0.06 % to each stage.
      - ``sha.error_pct`` (project row ``sha_error``) at every corner; model SFDR rows.
-     - Met: 0.0294 % worst, at ff (signoff run on commit 108b169). The model rows are pending.
+     - Met: SHA error 0.0325 % worst, at ff. The model rows, with the MDAC gain at 3 sigma of five mismatch samples in both signs, give 72.28 to 74.19 dB of SFDR and 56.90 to 58.16 dB of SNDR over the four corners, worst over -0.5 to -2 dBFS (CI run of commit 69b5d67).
    * - R2
      - With gm2 = 180 uS the MDAC settles in 209 ns after the restart, and the Miller zero leaves 44 degrees of margin.
      - Second pole at 2.9 beta GBW or more (gm2 about 270 uS), nulling resistor in series with Cc.
@@ -33,7 +33,7 @@ Serious findings
      - Counting the OTA's excess noise factor, input noise reaches 206 uV at 27 C and 225 uV at 85 C, so the 59 dB stretch row has almost no margin.
      - The excess noise factor of each OTA is taken from .noise.
      - ``noise.input_estimate_uv`` (stretch); model SNDR rows.
-     - Missed (stretch, gates nothing): 276.5 uV at tt, 223.3 at ss, 273.3 at ss_hot and 325.1 uV at ff, estimates from .noise with the extracted MDAC core (CI run of commit c487bda). The SHA's excess noise factor is 1.7, the MDAC's 4.6; the MDAC OTA's fold sinks give most of the amplify term.
+     - Missed (stretch, gates nothing): 276.5 uV at tt, 223.3 at ss, 273.3 at ss_hot and 325.1 uV at ff, estimates from .noise with the extracted MDAC core. The SHA's excess noise factor is 1.7, the MDAC's 4.6; the MDAC OTA's fold sinks give most of the amplify term. With these terms in the model, the SNDR rows are met (56.90 dB worst, at ff) and the 59 dB stretch row is missed at every corner (CI run of commit 69b5d67).
    * - R4
      - A standard transmission gate passing 0.9 V at ss, 1.62 V, -40 C is about 1 Mohm. The residue is then 15.7 LSB off and the input switch gives 49 dB SFDR at 81 kHz.
      - LVT transmission gates for every switch near 0.9 V, sized at ss cold.
@@ -58,17 +58,17 @@ Serious findings
      - Releasing RST_N mid-frame and raising VALID at the next frame boundary puts out a code from a partial conversion.
      - VALID only after the first whole conversion after reset.
      - Logic bench releasing reset at each of the ten cycle positions; Icarus reset test.
-     - Not yet covered: the logic bench and the Icarus reset test are pending.
+     - Met: the logic bench releases RST_N at each of the ten cycle positions and once between clock edges; VALID stays low until the first whole conversion, 22 rising edges after each release, and carries that conversion's code. 0 failures in 3411 checks and no unknown output after reset (CI run of commit 69b5d67), and the same on the routed netlist (``make gatesim``).
    * - R9
      - The comparators give a thermometer code, but the plan mapped (1, 1) to d = 0, so +0.45 V saturates the residue.
      - One truth table, d = CMP_HI + CMP_LO - 1, with (1, 0) mapped to 0.
      - ``decode.wrong_controls`` (project row ``decode``); the levels row; the logic bench.
-     - Met: no wrong control at any corner, and the planted swapped-reference fault fails the decode row (signoff run on commit 108b169). The logic bench is pending.
+     - Met: no wrong control at any corner, and the planted swapped-reference fault fails the decode row. The logic bench drives all four comparator combinations into the correction, 1430 digits of them (1, 0), with 0 failures, and the planted fault that takes (1, 0) as +1 gives 429 failures (CI run of commit 69b5d67).
    * - R10
      - The untrimmed loop offset, 2.35 Vos_sha + 2.22 Vos_mdac, reaches 13.7 mV with 3 mV in each OTA, and a -0.1 dBFS sine then clips (SFDR 62.7 dB).
      - Loop offset budget 20 mV at 3 sigma; the model rows take the worst amplitude from -0.5 to -2 dBFS with the mismatch offsets.
      - ``offset.loop_mv`` (project row ``loop_offset``, 20 samples); model rows.
-     - Missed: -27.6 to +30.0 mV at 3 sigma (signoff run on commit 108b169), pending. The model rows are pending.
+     - Missed and out of reach after three recorded attempts: -27.6 to +19.6 mV at 3 sigma. The model rows, with 24.6 to 25.7 mV of loop offset at 3 sigma of five samples in both signs, are met from -0.5 to -2 dBFS, but a -0.1 dBFS sine clips: 40.7 to 41.4 dB of SNDR and 48.6 to 49.3 dB of SFDR over the corners (CI run of commit 69b5d67).
    * - V1
      - At full-scale inputs the residue equals the reference for any Cs/Cf ratio, so a residue bench driven only there cannot see a ratio error. A 2 fF layout parasitic across each 500 fF Cs gives 1.5 LSB of error just above the 0.15 V threshold, and 0.2 % of gain error.
      - The residue bench also applies inputs just inside and just outside both thresholds with the matching digit, and reports the worst error over all of them.
@@ -196,3 +196,44 @@ schematic. Cases D1 to D10 are its findings, at tt unless a corner is named.
      - ``make mc`` runs SAMPLES (default 3) mismatch samples of the gain and comparator offset benches from SEED, and ``make test`` runs it.
      - ``make mc SEED=1`` inside ``make test``.
      - Met: make mc SEED=1 prints each of three samples and runs in every make test.
+
+Model, logic and flow
+---------------------
+
+Building the model, the logic bench and the flow met the failing cases below.
+Each is recorded with its cause in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 28 16 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Latest result
+   * - M1
+     - serious
+     - Icarus 13 cannot ``case`` on a string, so the model's parameter reader printed VVP errors and ran on broken parameters: every code at a rail, 10.1 dB of SNDR at tt, with no failure raised.
+     - The parameter names are compared in turn, an unknown name stops the model, and the bench fails on any error or fatal line from vvp.
+     - ``tests/test_model.py`` (an unknown parameter must stop the model; the ideal model must be a uniform quantizer); the model rows.
+     - Met: the model rows are met at every corner, and the tests pass (CI run of commit 69b5d67).
+   * - M2
+     - serious
+     - In a command bench's own decks ngspice does not expand ``$ROOT`` inside the quoted d_cosim library path, so the first agreement run had no logic and no codes.
+     - The bench writes the project's includes out in its decks, as signoff does, and a d_cosim load failure fails the run.
+     - ``agreement.worst_lsb`` at every corner.
+     - Met: 0, 1, 0 and 1 LSB (tt, ss, ss_hot, ff) in the CI run of commit 69b5d67.
+   * - M3
+     - lesser
+     - The written-out decks kept the leaves' own files beside the corner's netlist, so each leaf was defined twice, and the MDAC core could come from its schematic.
+     - The files of the configuration's leaves are left out, so the MDAC core comes from its extracted netlist.
+     - ``model`` and ``agreement`` benches, which list the MDAC core with its layout.
+     - Done on commit 08dd0fa.
+   * - M4
+     - lesser
+     - The flow's Yosys reader stops at the return statements of ``clamp_code``, and ABC took the 500 ns period as 500 ps.
+     - Synthesis reads the RTL with slang, and ``ABC_CLOCK_PERIOD_IN_PS`` gives the period.
+     - ``pnr`` bench (flow rows).
+     - Met: 148.77 ns of setup slack, 0.112 ns of hold slack, no route violation, 5 % derate (CI run of commit 69b5d67).

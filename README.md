@@ -68,7 +68,7 @@ Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c
 | coupling | at most 0.25 | 0 fF | 0 | 0 | 0 | 0 | configured | met |
 <!-- results end -->
 
-The stretch row noise, an estimate from .noise, is missed at tt, ss_hot and ff and gates nothing; the pending list notes it with its figures. restart_mdac and loop_offset are missed and pending with their recorded attempts. Beyond the locked corners, the crossing table in the design notes lists where the restart rows miss, and the pending list holds those points with their figures.
+The model rows come from a real-number model of the converter in SystemVerilog, whose block parameters the model bench simulates at each corner (the MDAC core extracted), with the MDAC gain and the loop offset at 3 sigma of five mismatch samples in both signs and the thermal noise estimated from .noise. Both stretch rows are missed and gate nothing: the noise estimate from .noise at tt, ss_hot and ff, and the model's SNDR of 59 dB at every corner, which that noise limits. restart_mdac and loop_offset are missed and out of reach after three recorded attempts each (doc/attempts), and stay on the pending list with their figures. Beyond the locked corners, the crossing table in the design notes lists where the restart rows miss, and the pending list notes those points with their figures.
 
 ## Use
 

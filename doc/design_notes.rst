@@ -1108,7 +1108,9 @@ figure equals that of the run of commit c487bda below. The new benches gave:
 * The two rows out of reach, restart_mdac and loop_offset, were reported as
   errors in this run, because their out_of_reach lists held the attempts' text in
   place of the names of their record files. Each attempt now has its own record
-  in doc/attempts.
+  in doc/attempts. The run of commit b4e383a (3041 s), with those records,
+  gave every figure of this run again, row for row, and recorded both rows as
+  unmet and out of reach. The README table and the datasheet come from it.
 
 The run took 3251 s against the 30 minutes planned (1671 s before this run's
 benches were added). Each model bench took 8 to 14 minutes and each agreement

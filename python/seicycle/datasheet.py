@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 from .measure import endpoint_deviation, endpoint_fit_error, sine_figures, spectrum  # noqa: E402
 from .records import RecordError, read_record  # noqa: E402
-from .results import CORNERS, ResultsError, mark_extracted, read_report, read_table, read_values, row_names, spec_rows  # noqa: E402
+from .results import BENCH_SOURCES, CORNERS, ResultsError, mark_extracted, read_report, read_table, read_values, row_names, spec_rows  # noqa: E402
 from .results import figure as corner_figure  # noqa: E402
 from .waveform import crossings, read_wave, sample  # noqa: E402
 
@@ -28,8 +28,6 @@ LINEARITY_PLOTS = ["histogram", "dnl", "inl", "spectrum"]
 SUPPLY_PINS = [("VDD", "vdd_ma"), ("IBIAS", "ibias_ma"), ("VREFP", "vrefp_ma"), ("VCM", "vcm_ma"),
                ("VREFN", "vrefn_ma")]
 
-# source of the rows whose bench is no transistor simulation
-BENCH_SOURCES = {"model": "model", "logic": "logic", "pnr": "flow"}
 NETLIST_SOURCES = {"schematic": "schematic", "layout": "extracted layout", "configured": "extracted layout",
                    "extracted": "extracted layout"}
 

@@ -33,10 +33,6 @@ FFT_CYCLES = 1021
 MISMATCH_SEEDS = (101, 102, 103, 104, 105)
 NOISE_SEED = 7
 
-# feedback factors that refer each OTA's input offset to its stage output
-SHA_BETA = 0.85
-MDAC_BETA = 0.45
-
 PARAMETERS = ["vref_v", "sha_gain", "sha_offset_v", "mdac_a", "mdac_offset_v", "mdac_settle",
               "trip_hi_v", "trip_lo_v", "noise_sample_v", "noise_hold_v", "noise_amp_v"]
 

@@ -14,6 +14,9 @@ END = "<!-- results end -->"
 CORNERS = ["tt", "ss", "ss_hot", "ff"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
+# source of the rows whose bench is no transistor simulation
+BENCH_SOURCES = {"model": "model", "logic": "logic", "pnr": "flow"}
+
 
 class ResultsError(Exception):
     pass
@@ -106,7 +109,12 @@ def figure(entry):
     return f"{min(values):.4g} to {max(values):.4g} ({label})"
 
 
-def render(table, values, run_line):
+def row_benches(config):
+    """The bench of each row, from its figure."""
+    return {row["name"]: row.get("figure", "").split(".")[0] for row in spec_rows(config)}
+
+
+def render(table, values, run_line, benches):
     lines = [
         run_line,
         "",
@@ -117,7 +125,7 @@ def render(table, values, run_line):
         measured = values.get(name, {"corners": {}, "netlists": set()})
         corners = [figure(measured["corners"].get(corner)) if corner in row["corners"] else "-"
                    for corner in CORNERS]
-        source = ", ".join(sorted(measured["netlists"])) or "none"
+        source = BENCH_SOURCES.get(benches.get(name)) or ", ".join(sorted(measured["netlists"])) or "none"
         worst = f"{row['Worst']} {row['Unit']}".strip()
         lines.append(f"| {name} | {row['Limit']} | {worst} | " + " | ".join(corners) + f" | {source} | {row['Status']} |")
     return "\n".join(lines)
@@ -152,7 +160,8 @@ def run_line(folder):
             "their samples or the bounds of their statistic, and Worst is the figure that was judged. Each bench "
             "with the MDAC core in it ran on its extracted netlist, with the other blocks' schematics and estimated "
             "wire loads. From says extracted where the core's own sign-off (signoff/mdac_core.toml) judged the same "
-            "figures on the extracted core alone, and otherwise names the netlist kind that signoff reports. A dash marks a "
+            "figures on the extracted core alone, model, logic or flow for the rows of the model, the logic bench and the "
+            "OpenROAD flow, and otherwise the netlist kind that signoff reports. A dash marks a "
             "corner that the row does not take, and the rows that were not measured are on the pending list.")
 
 
@@ -170,7 +179,7 @@ def main(argv):
         text = readme.read_text()
         if text.count(BEGIN) != 1 or text.count(END) != 1:
             raise ResultsError(f"{readme}: needs one {BEGIN} and one {END}")
-        block = render(table, values, run_line(folder))
+        block = render(table, values, run_line(folder), row_benches(config))
     except ResultsError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -21,7 +21,7 @@ The MDAC core (its 16 capacitor units and switch column) is drawn in Magic from 
 ## Results
 
 <!-- results begin -->
-Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit 5c6513b, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Each bench with the MDAC core in it ran on its extracted netlist, with the other blocks' schematics and estimated wire loads. From says extracted where the core's own sign-off (signoff/mdac_core.toml) judged the same figures on the extracted core alone, and otherwise names the netlist kind that signoff reports. A dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
+Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit b4e383a, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Each bench with the MDAC core in it ran on its extracted netlist, with the other blocks' schematics and estimated wire loads. From says extracted where the core's own sign-off (signoff/mdac_core.toml) judged the same figures on the extracted core alone, model, logic or flow for the rows of the model, the logic bench and the OpenROAD flow, and otherwise the netlist kind that signoff reports. A dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
 
 | Row | Limit | Worst | tt | ss | ss_hot | ff | From | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -31,22 +31,22 @@ Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c
 | gain | at most 0.15 | 0.037453 % | 0.0008402 to 0.03745 (20 samples) | - | - | - | schematic | met on the schematic |
 | saving | at most 80 | 55.344 % | 55.34 | - | - | - | schematic | met on the schematic |
 | supply | at most 0.7 | 0.23044 mA | 0.2304 | - | - | - | schematic | met on the schematic |
-| sndr | at least 56 | dB | not run | not run | not run | not run | none | not measured |
-| sfdr | at least 65 | dB | not run | not run | not run | not run | none | not measured |
-| sndr_stretch | at least 59 | dB | not run | not run | not run | not run | none | not measured (stretch) |
+| sndr | at least 56 | 56.9 dB | 57.47 | 58.16 | 57.45 | 56.9 | model | met on the schematic |
+| sfdr | at least 65 | 72.28 dB | 74.19 | 74 | 72.87 | 72.28 | model | met on the schematic |
+| sndr_stretch | at least 59 | 56.9 dB | 57.47 | 58.16 | 57.45 | 56.9 | model | missed on the schematic (stretch) |
 | noise | at most 250 | 325.06 uV | 276.5 | 223.3 | 273.3 | 325.1 | schematic | missed on the schematic (stretch) |
-| agreement | at most 1 | LSB | not run | not run | not run | not run | none | not measured |
+| agreement | at most 1 | 1 LSB | 0 | 1 | 0 | 1 | schematic | met on the schematic |
 | sha_dm_margin | at least 60 | 84.191 deg | 84.82 | 86.18 | 86.64 | 84.19 | schematic | met on the schematic |
 | sha_cm_margin | at least 45 | 96.192 deg | 97.03 | 98.84 | 98.22 | 96.19 | schematic | met on the schematic |
 | mdac_dm_margin | at least 60 | 77.692 deg | 79.25 | 80.06 | 77.69 | 77.83 | schematic | met on the schematic |
 | mdac_cm_margin | at least 45 | 68.188 deg | 74.46 | 80.59 | 75.67 | 68.19 | schematic | met on the schematic |
-| logic_failures | at most 0 |  | not run | - | - | - | none | not measured |
-| logic_checks | at least 1024 |  | not run | - | - | - | none | not measured |
-| reset_unknowns | at most 0 |  | not run | - | - | - | none | not measured |
-| setup_slack | at least 0 | ns | not run | - | - | - | none | not measured |
-| hold_slack | at least 0 | ns | not run | - | - | - | none | not measured |
-| route_violations | at most 0 |  | not run | - | - | - | none | not measured |
-| derate | at least 5 | % | not run | - | - | - | none | not measured |
+| logic_failures | at most 0 | 0 | 0 | - | - | - | logic | met |
+| logic_checks | at least 1024 | 3411 | 3411 | - | - | - | logic | met |
+| reset_unknowns | at most 0 | 0 | 0 | - | - | - | logic | met |
+| setup_slack | at least 0 | 148.77 ns | 148.8 | - | - | - | flow | met |
+| hold_slack | at least 0 | 0.1118 ns | 0.1118 | - | - | - | flow | met |
+| route_violations | at most 0 | 0 | 0 | - | - | - | flow | met |
+| derate | at least 5 | 5 % | 5 | - | - | - | flow | met |
 | sha_error | at most 0.06 | 0.032517 % | 0.02043 | 0.01837 | 0.028 | 0.03252 | schematic | met on the schematic |
 | sha_track_sfdr | at least 72 | 97.75 dB | 111.5 | 102.2 | 97.75 | 105.4 | schematic | met on the schematic |
 | restart_sha | at most 30 | 27.67 ns | 27.67 | 22.85 | 24.07 | 20.84 | schematic | met on the schematic |
@@ -90,7 +90,7 @@ make results                           # the table above, from the last signoff 
 make datasheet                         # doc/datasheet.rst and its figures, from the last signoff run and make linearity
 ```
 
-`make test` took 1718 s on 8 cores in a fresh clone of commit 5c6513b with an empty HOME, run by `.ci/run` (CI aims at 30 minutes). Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim. You can change the mismatch run with `SAMPLES=N` (two or more).
+`make test` took 3041 s on 8 cores in a fresh clone of commit b4e383a with an empty HOME, run by `.ci/run`. CI aims at 30 minutes and takes about 50: the model and agreement benches and the model fault add their block simulations at every corner (see the design notes). Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim. You can change the mismatch run with `SAMPLES=N` (two or more).
 
 ## Layout of the repository
 

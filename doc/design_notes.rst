@@ -1110,7 +1110,9 @@ figure equals that of the run of commit c487bda below. The new benches gave:
   place of the names of their record files. Each attempt now has its own record
   in doc/attempts. The run of commit b4e383a (3041 s), with those records,
   gave every figure of this run again, row for row, and recorded both rows as
-  unmet and out of reach. The README table and the datasheet come from it.
+  unmet and out of reach. The run of commit 5b60fd9 (3800 s, with other make
+  targets on the same cores) gave the same values again, and the README table
+  and the datasheet come from it.
 
 The run took 3251 s against the 30 minutes planned (1671 s before this run's
 benches were added). Each model bench took 8 to 14 minutes and each agreement

@@ -21,7 +21,7 @@ The MDAC core (its 16 capacitor units and switch column) is drawn in Magic from 
 ## Results
 
 <!-- results begin -->
-Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit b4e383a, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Each bench with the MDAC core in it ran on its extracted netlist, with the other blocks' schematics and estimated wire loads. From says extracted where the core's own sign-off (signoff/mdac_core.toml) judged the same figures on the extracted core alone, model, logic or flow for the rows of the model, the logic bench and the OpenROAD flow, and otherwise the netlist kind that signoff reports. A dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
+Written by `make results` from `signoff run signoff/seicycle.toml` (signoff 1.6c) on commit 5b60fd9, 2026-12-23, verdict SIGNOFF OPEN. Mismatch rows give the range of their samples or the bounds of their statistic, and Worst is the figure that was judged. Each bench with the MDAC core in it ran on its extracted netlist, with the other blocks' schematics and estimated wire loads. From says extracted where the core's own sign-off (signoff/mdac_core.toml) judged the same figures on the extracted core alone, model, logic or flow for the rows of the model, the logic bench and the OpenROAD flow, and otherwise the netlist kind that signoff reports. A dash marks a corner that the row does not take, and the rows that were not measured are on the pending list.
 
 | Row | Limit | Worst | tt | ss | ss_hot | ff | From | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -90,7 +90,7 @@ make results                           # the table above, from the last signoff 
 make datasheet                         # doc/datasheet.rst and its figures, from the last signoff run and make linearity
 ```
 
-`make test` took 3041 s on 8 cores in a fresh clone of commit b4e383a with an empty HOME, run by `.ci/run`. CI aims at 30 minutes and takes about 50: the model and agreement benches and the model fault add their block simulations at every corner (see the design notes). Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim. You can change the mismatch run with `SAMPLES=N` (two or more).
+`make test` took 3041 s on 8 cores in a fresh clone of commit b4e383a with an empty HOME, run by `.ci/run`, and 3800 s on commit 5b60fd9, whose run shared the cores with four other make targets and gave the same table. CI aims at 30 minutes and takes about 50: the model and agreement benches and the model fault add their block simulations at every corner (see the design notes). Each target sets up what it needs on a fresh machine: the Python environment in `.venv` and the Verilator build of the logic for ngspice's d_cosim. You can change the mismatch run with `SAMPLES=N` (two or more).
 
 ## Layout of the repository
 
